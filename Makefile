@@ -10,9 +10,11 @@ PYTHON    ?= python3
 LEAVES    := bias_tree ota_core mirror_div1 mirror_div2 mirror_div4 peak_hold
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff clean
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists
+.PHONY: all netlists generated test signoff burst ratio-sweep clean
+
+all: netlists generated
 
 netlists: $(NETLISTS)
 
@@ -26,6 +28,39 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- generated schematics
+# Typed out again into build/gen, where sign-off compares them with the
+# committed copies.
+generated: build/gen/ota_core.sch build/gen/peak_hold.sch build/gen/mirror_div4.sch
+
+build/gen/%.sch: xschem/%_gen.py
+	@mkdir -p build/gen
+	$(PYTHON) $< $@
+
+build/gen/mirror_div4.sch: xschem/mirror_gen.py
+	@mkdir -p build/gen
+	$(PYTHON) $< build/gen
+
+# ---------------------------------------------------------------- design sweeps
+ratio-sweep: build/xschem/ota_core.spice
+	$(PYTHON) sweeps/ratio_sweep.py
+
+# ---------------------------------------------------------------- tests and sign-off
+test: netlists generated
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: netlists generated
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "sign-off wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# whole channel, tone bursts at the typical corner
+burst: netlists
+	signoff sim signoff/duiband.toml burst --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* gm.sp
+* Transconductance of ota_div2 over +-150 mV input
+* ------------------------------------------------------------------------------
+
+.include ../spice/ota_div2.spice
+.include ../spice/wire_bias_tree.spice
+
+vdd    vdd  0    {vdd}
+vss    vss  0    0
+biref  vdd  iref i = 10n * (temper + 273.15) / 300.15
+vvcm   vcm  0    0.28
+
+xbias  iref vss itap spare_q spare_fb spare_i spare_pk vbn   bias_tree
+xwbias vss iref vbn                                         wire_bias_tree
+
+* single-ended drive as in the filter, output held at vcm
+vd     inp  vcm  dc 0
+xota   vdd vss itap inp vcm out                             ota_div2
+vhold  out  vcm  0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vd -0.16 0.16 2m
+let vd = v(inp) - v(vcm)
+let iout = i(vhold)
+wrdata gm.txt vd iout
+.endc
+
+.end

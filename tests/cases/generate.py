@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# generate.py
+# Writes the synthetic bench outputs under tests/cases
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+VCM = 0.28
+
+
+def write(folder, name, columns):
+    """Write a table in the layout of ngspice's wrdata with wr_vecnames."""
+    path = HERE / folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    lines = [" " + "".join(f"{key:<16s}" for key in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bandpass(frequency, f0, q, gain=1.0):
+    s = 1j * frequency / f0
+    return np.abs(gain * (s / q) / (s * s + s / q + 1))
+
+
+# ---------------------------------------------------------------- ac
+def ac_cases():
+    frequency = np.logspace(2, 4, 101)
+    op = {"v(bp)": [VCM + 0.004], "v(lp)": [VCM - 0.006], "v(env)": [VCM + 0.021], "v(vcm)": [VCM]}
+    write("ac_f1000_q2", "ac.txt", {"frequency": frequency, "bp_mag": bandpass(frequency, 1000, 2)})
+    write("ac_f1000_q2", "op.txt", {"a": [1.0], **op})
+    write("ac_f1250_q16", "ac.txt", {"frequency": frequency, "bp_mag": bandpass(frequency, 1250, 1.6, 0.8)})
+    write("ac_f1250_q16", "op.txt", {"a": [1.0], **op})
+
+    latched = dict(op, **{"v(lp)": [1.62]})
+    write("ac_latched", "ac.txt", {"frequency": frequency, "bp_mag": bandpass(frequency, 1000, 2)})
+    write("ac_latched", "op.txt", {"a": [1.0], **latched})
+
+    # peak at the top edge of the sweep
+    narrow = np.logspace(2, 3, 51)
+    write("ac_edge", "ac.txt", {"frequency": narrow, "bp_mag": bandpass(narrow, 1000, 2)})
+    write("ac_edge", "op.txt", {"a": [1.0], **op})
+
+
+# ---------------------------------------------------------------- gm
+def gm_cases():
+    vd = np.linspace(-0.16, 0.16, 161)
+    # i = g vd (1 - k vd^2) has dI/dvd = g (1 - 3 k vd^2), 6.75 % low at 150 mV
+    g, k = 150e-9, 1.0
+    write("gm_dev675", "gm.txt", {"vd": vd, "iout": g * vd * (1 - k * vd ** 2)})
+    write("gm_inverted", "gm.txt", {"vd": vd, "iout": -g * vd * (1 - k * vd ** 2)})
+    short = np.linspace(-0.10, 0.10, 101)
+    write("gm_short", "gm.txt", {"vd": short, "iout": g * short})
+
+
+# ---------------------------------------------------------------- hd3
+def hd3_cases():
+    time = np.linspace(0, 20e-3, 1001)
+    phase = 2 * np.pi * 1e3 * time
+    bp = VCM + 0.1 * np.sin(phase) + 0.001 * np.sin(3 * phase + 0.3) + 0.002 * np.sin(2 * phase)
+    write("hd3_m40", "hd3.txt", {"time": time, "v(bp)": bp})
+    cut = time <= 15e-3
+    write("hd3_truncated", "hd3.txt", {"time": time[cut], "v(bp)": bp[cut]})
+
+
+# ---------------------------------------------------------------- burst
+def envelope(time, idle, rise, frequency, tone_start=1e-3, tone_end=21e-3, tau=4e-3, leak=5.0):
+    """Idle, then an exponential attack with a ripple of one tone period, then
+    a linear release at `leak` volts per second."""
+    env = np.full_like(time, idle)
+    on = (time >= tone_start) & (time <= tone_end)
+    attack = 1 - np.exp(-(time[on] - tone_start) / tau)
+    ripple = 0.002 * np.mod(time[on] * frequency, 1.0)
+    env[on] = idle + rise * attack - ripple
+    after = time > tone_end
+    top = idle + rise * (1 - np.exp(-(tone_end - tone_start) / tau)) - 0.002 * np.mod(tone_end * frequency, 1.0)
+    env[after] = np.maximum(idle, top - leak * (time[after] - tone_end))
+    return env
+
+
+def burst_cases():
+    long_time = np.linspace(0, 61e-3, 3051)
+    short_time = np.linspace(0, 21e-3, 1051)
+    idle = VCM + 0.015
+    tones = {
+        "burst_typical": (0.062, 0.005, 0.003),
+        "burst_floor": (0.062, 0.0, -0.004),
+    }
+    for folder, (rise_1k, rise_250, rise_4k) in tones.items():
+        write(folder, "burst_1k.txt", {"time": long_time,
+                                       "v(env)": envelope(long_time, idle, rise_1k, 1e3)})
+        write(folder, "burst_250.txt", {"time": short_time,
+                                        "v(env)": envelope(short_time, idle, rise_250, 250.0)})
+        write(folder, "burst_4k.txt", {"time": short_time,
+                                       "v(env)": envelope(short_time, idle, rise_4k, 4e3)})
+
+    # a 250 Hz response of exactly 1 mV, with no ripple
+    flat = np.full_like(short_time, idle)
+    flat[(short_time >= 1e-3) & (short_time <= 21e-3)] += 0.001
+    write("burst_exact_floor", "burst_1k.txt", {"time": long_time,
+                                                "v(env)": envelope(long_time, idle, 0.062, 1e3)})
+    write("burst_exact_floor", "burst_250.txt", {"time": short_time, "v(env)": flat})
+    write("burst_exact_floor", "burst_4k.txt", {"time": short_time,
+                                                "v(env)": envelope(short_time, idle, 0.010, 4e3)})
+
+    # the 1 kHz run stops in the middle of its tone
+    write("burst_truncated", "burst_1k.txt", {"time": long_time[:750],
+                                              "v(env)": envelope(long_time, idle, 0.062, 1e3)[:750]})
+    write("burst_truncated", "burst_250.txt", {"time": short_time,
+                                               "v(env)": envelope(short_time, idle, 0.005, 250.0)})
+    write("burst_truncated", "burst_4k.txt", {"time": short_time,
+                                              "v(env)": envelope(short_time, idle, 0.003, 4e3)})
+
+    # no release: the leak is missing, so env holds its crest to the end
+    write("burst_held", "burst_1k.txt", {"time": long_time,
+                                         "v(env)": envelope(long_time, idle, 0.062, 1e3, leak=0.0)})
+    write("burst_held", "burst_250.txt", {"time": short_time,
+                                          "v(env)": envelope(short_time, idle, 0.005, 250.0)})
+    write("burst_held", "burst_4k.txt", {"time": short_time,
+                                         "v(env)": envelope(short_time, idle, 0.003, 4e3)})
+
+
+# ---------------------------------------------------------------- ringdown
+def ringdown_cases():
+    time = np.linspace(0, 41e-3, 4101)
+    idle = VCM - 0.006
+    bp = np.full_like(time, idle)
+    on = (time >= 1e-3) & (time <= 21e-3)
+    bp[on] += 0.25 * np.sin(2 * np.pi * 1e3 * (time[on] - 1e-3))
+    after = time > 21e-3
+    # 40 mV e^(-t/1 ms) cos(2 pi 1 kHz t): its last peak over 1 mV is at 3.5 ms
+    bp[after] += 0.04 * np.exp(-(time[after] - 21e-3) / 1e-3) * np.cos(2 * np.pi * 1e3 * (time[after] - 21e-3))
+    write("ringdown_3p6ms", "ringdown.txt", {"time": time, "v(bp)": bp})
+
+    slow = np.full_like(time, idle)
+    slow[on] = bp[on]
+    slow[after] += 0.04 * np.exp(-(time[after] - 21e-3) / 10e-3)
+    write("ringdown_unsettled", "ringdown.txt", {"time": time, "v(bp)": slow})
+
+
+# ---------------------------------------------------------------- startup
+def startup_cases():
+    time = np.linspace(0, 6e-3, 601)
+    ramp = 100e-6
+    columns = {"time": time}
+    # tap k settles as 10 nA (1 - e^(-t'/tau_k)), within 5 % after 3 tau_k
+    for name, tau in (("in", 0.2e-3), ("q", 0.25e-3), ("fb", 0.3e-3), ("i", 0.2e-3), ("pk", 0.1e-3)):
+        late = np.clip(time - ramp, 0, None)
+        columns[f"i(vtap_{name})"] = 10e-9 * (1 - np.exp(-late / tau))
+    write("startup_0p9ms", "startup.txt", columns)
+
+    garbled = HERE / "startup_garbled" / "startup.txt"
+    garbled.parent.mkdir(parents=True, exist_ok=True)
+    text = (HERE / "startup_0p9ms" / "startup.txt").read_text().splitlines()
+    text[40] = text[40].replace("e-", "x-", 1)
+    garbled.write_text("\n".join(text) + "\n")
+
+
+# ---------------------------------------------------------------- peak step
+def peak_step_cases():
+    time = np.linspace(0, 4e-3, 801)
+    env = np.full_like(time, VCM + 0.02)
+    after = time >= 2e-3
+    t = time[after] - 2e-3
+    # second-order step, zeta 0.6 (9.5 % overshoot), wn 2 pi 2 kHz
+    zeta, wn = 0.6, 2 * np.pi * 2e3
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    env[after] += 0.01 * response
+    write("peak_step_9p5pct", "peak_step.txt", {"time": time, "v(env)": env})
+
+
+if __name__ == "__main__":
+    ac_cases()
+    gm_cases()
+    hd3_cases()
+    burst_cases()
+    ringdown_cases()
+    startup_cases()
+    peak_step_cases()
