@@ -158,3 +158,21 @@ four held and were mended. The fifth concerns work that is not built yet.
      - The crossings run before the corners count as closed and before the OTA core is
        drawn, and again on the extracted core.
      - Not built yet. Listed as crossings in signoff/pending.
+
+3. Observations from block runs
+-------------------------------
+
+The block sizing runs (scratch benches at tt, ss and ff, outside CI) left the following
+points, none of which fails a row. They are to be checked again when the corners are
+closed.
+
+- The n-well capacitance of s1 and s2 is not in the estimated wire loads of ota_core.
+  Extraction of the drawn core will include it.
+- At out = 0.12 V, the lower edge of the window, the output conductance of the mirrors
+  rises to 1.6 to 14 nS, so the OTA gain falls to about 20 to 25 dB there. The headroom
+  bench keeps bp at 0.186 V and lp at 0.213 V or above at slow_cold.
+- The divide-by-2 mirror's NMOS pole is 200 kHz at ff and 70 C, exactly on its floor.
+- The mirrors give 2.5 to 5 mV of systematic offset, because the d2 output drain sits
+  near 1.0 V and the d1 output at 0.28 V.
+- Below 0.1 V the OTA output stage adds 65 to 105 fF to rect. The envelope rise did not
+  suffer at any CI corner.

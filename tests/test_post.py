@@ -103,40 +103,19 @@ def test_peak_step_known(capsys):
 
 
 # ---------------------------------------------------------------- failures
-def test_ac_latched_loop_fails(capsys):
-    fails(capsys, "ac", CASES / "ac_latched", "idles over 50 mV")
-
-
-def test_ac_peak_at_edge_fails(capsys):
-    fails(capsys, "ac", CASES / "ac_edge", "edge of the sweep")
-
-
-def test_gm_inverted_fails(capsys):
-    fails(capsys, "gm", CASES / "gm_inverted", "not positive")
-
-
-def test_gm_short_sweep_fails(capsys):
-    fails(capsys, "gm", CASES / "gm_short", "does not cover")
-
-
-def test_hd3_truncated_fails(capsys):
-    fails(capsys, "hd3", CASES / "hd3_truncated", "does not cover")
-
-
-def test_burst_truncated_fails(capsys):
-    fails(capsys, "burst", CASES / "burst_truncated", "truncated run")
-
-
-def test_burst_held_envelope_fails(capsys):
-    fails(capsys, "burst", CASES / "burst_held", "by the end of the record")
-
-
-def test_ringdown_unsettled_fails(capsys):
-    fails(capsys, "ringdown", CASES / "ringdown_unsettled", "by the end of the record")
-
-
-def test_startup_garbled_fails(capsys):
-    fails(capsys, "startup", CASES / "startup_garbled", "not a number")
+@pytest.mark.parametrize("bench, case, message", [
+    ("ac", "ac_latched", "idles over 50 mV"),
+    ("ac", "ac_edge", "edge of the sweep"),
+    ("gm", "gm_inverted", "not positive"),
+    ("gm", "gm_short", "does not cover"),
+    ("hd3", "hd3_truncated", "does not cover"),
+    ("burst", "burst_truncated", "truncated run"),
+    ("burst", "burst_held", "by the end of the record"),
+    ("ringdown", "ringdown_unsettled", "by the end of the record"),
+    ("startup", "startup_garbled", "not a number"),
+])
+def test_bad_case_fails(capsys, bench, case, message):
+    fails(capsys, bench, CASES / case, message)
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
