@@ -25,7 +25,7 @@ TONE_LENGTH = 20e-3
 RELEASE_RECORD = 40e-3
 RELEASE_BAND = 5e-3
 IDLE_WINDOW = 0.5e-3
-IDLE_WINDOW_LIMIT = 0.05
+IDLE_OFFSET_LIMIT = 0.05
 GM_SPAN = 0.15
 RAMP_END = 100e-6
 STEP_TIME = 2e-3
@@ -53,8 +53,8 @@ def post_ac(folder, out):
     out.add("bp_idle_mv", bp_mv)
     out.add("lp_idle_mv", lp_mv)
     out.add("env_idle_mv", env_mv)
-    if max(abs(bp_mv), abs(lp_mv)) > 1e3 * IDLE_WINDOW_LIMIT:
-        raise MeasurementError(f"bp or lp idles over {1e3 * IDLE_WINDOW_LIMIT:g} mV from vcm; "
+    if max(abs(bp_mv), abs(lp_mv)) > 1e3 * IDLE_OFFSET_LIMIT:
+        raise MeasurementError(f"bp or lp idles over {1e3 * IDLE_OFFSET_LIMIT:g} mV from vcm; "
                                "the loop is not at its operating point")
     frequency, magnitude = read_table(folder / "ac.txt", ["frequency", "bp_mag"])
     f0, q = centre_and_q(frequency, magnitude)
