@@ -64,8 +64,9 @@ from the schematic netlists in `signoff run signoff/duiband.toml` unless stated 
        push CI past 30 minutes.
      - Three 20 ms tones, each from the operating point in one deck. Faults aim at gm,
        ac and model benches.
-     - burst bench timed: 32 s at tt, 30 s at slow_cold. Whole sign-off run about 50 s
-       on 8 cores. Faults are not written yet (signoff/pending).
+     - burst bench timed: 32 s at tt, 30 s at slow_cold. Whole sign-off run 54 s and
+       77 s in two runs of .ci/run on 8 cores. Faults are not written yet
+       (signoff/pending).
    * - R6
      - medium
      - Q loss from g_out is -6 g_out/Gm, bp carries more parasitic capacitance than lp,

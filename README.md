@@ -95,8 +95,8 @@ a 15 % target. Gm of the core is 107 nS at tt (`make ratio-sweep`), so C1 and C2
 sized at 8.5 pF rather than 12 pF, and the noise is 224 uV rms.
 
 The burst bench, the longest, takes 32 s at tt and 30 s at slow_cold (`signoff sim`, one
-ngspice thread). The whole sign-off run takes about 50 s of wall time on 8 cores, and CI
-prints it.
+ngspice thread). The whole sign-off run took 54 s and 77 s of wall time in two runs of
+`.ci/run` on a clean clone with 8 cores, and CI prints it on every run.
 
 ## 4. Open items
 
