@@ -4,10 +4,9 @@ duiband is one channel of a nanowatt Gm-C filter bank in SKY130 (sky130A, `sky13
 A single-ended audio signal passes a second-order bandpass centred on 1 kHz with a Q of 2,
 and a peak detector turns the band into an envelope for a classifier that sleeps until the
 band carries energy. The whole channel draws 0.37 uA with its reference (supply bench,
-tt, schematic). Every
-transconductor is a symmetric-diffuser OTA: a PMOS pair whose sources are joined by two
-triode PMOS diffusers, with its output current divided by series-parallel NMOS unit
-mirrors.
+tt, schematic). Every transconductor is a symmetric-diffuser OTA: a PMOS pair whose
+sources are joined by two triode PMOS diffusers, with its output current divided by
+series-parallel NMOS unit mirrors.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel is a first cut
 on transistors at every corner of the locked limits. It is not signed off, and the open
