@@ -4,12 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../spice/ota_div2.spice
-.include ../spice/wire_bias_tree.spice
-
-vdd    vdd  0    {vdd}
-vss    vss  0    0
-biref  vdd  iref i = 10n * (temper + 273.15) / 300.15
-vvcm   vcm  0    0.28
+.include sources.spice
 
 xbias  iref vss itap spare_q spare_fb spare_i spare_pk vbn   bias_tree
 xwbias vss iref vbn                                         wire_bias_tree

@@ -5,12 +5,7 @@
 
 .include ../spice/ota_div2.spice
 .include ../spice/ota_div4.spice
-.include ../spice/wire_bias_tree.spice
-
-vdd    vdd  0    {vdd}
-vss    vss  0    0
-biref  vdd  iref i = 10n * (temper + 273.15) / 300.15
-vvcm   vcm  0    0.28
+.include sources.spice
 
 * ---------------------------------------------------------------- followers
 * Each follower drives its own inverting input, so its output sits at vcm

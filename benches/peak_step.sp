@@ -4,11 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../spice/peak_detector.spice
-.include ../spice/wire_bias_tree.spice
-
-vdd    vdd  0    {vdd}
-vss    vss  0    0
-biref  vdd  iref i = 10n * (temper + 273.15) / 300.15
+.include sources.spice
 
 xbias  iref vss spare_in spare_q spare_fb spare_i itap vbn  bias_tree
 xwbias vss iref vbn                                         wire_bias_tree

@@ -26,8 +26,10 @@ the common mode, so the pair is not degenerated as intended.
 
 Fix: each diffuser is a stack of pair units from s1 to s2, in the well of the
 pair device that shares its gate. With one 0.5/18 um unit per pair side and five
-in each diffuser (ratio 0.2), the deviation is 1.98 % at tt (`make ratio-sweep`)
-and the pair needs 1.09 V of V_SG at slow_cold.
+in each diffuser (ratio 0.2), the deviation is 1.98 % at tt (`make ratio-sweep`).
+A scratch DC sweep of the pair and diffusers with ideal 20 nA legs gave 1.09 V of
+V_SG at ss, 1.62 V and 0 C, and the headroom bench leaves the legs 187 mV of V_SD at
+slow_cold.
 
 2. Capacitors sized for 150 nS put f0 at 753 Hz
 -----------------------------------------------

@@ -42,7 +42,7 @@ The top cell `duiband` (`spice/duiband.spice`) has the following ports.
 | vin  | input  | vcm +- 0.1 V, +- 0.25 V overload | DC-coupled |
 | bp   | output | vcm +- 0.12 V | bandpass, unbuffered, 50 fF load at most |
 | lp   | output | vcm +- 0.12 V | lowpass, unbuffered, 50 fF load at most |
-| env  | output | own idle level plus the envelope | idle level within vcm +- 32 mV (3 sigma) |
+| env  | output | own idle level plus the envelope | idle level -32 to +30 mV from vcm (3 sigma, ac bench, 20 samples at tt, schematic) |
 
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
