@@ -7,7 +7,7 @@
 .include wire_mirror_div4.spice
 
 .subckt ota_div4 vdd vss itap inp inn out
-xcore   vdd itap inp inn d1 d2     ota_core
+xcore   vdd vss itap inp inn d1 d2 ota_core
 xmirror vdd vss d1 d2 out          mirror_div4
 xwcore  vss itap inp inn d1 d2     wire_ota_core
 xwmir   vss d1 d2 out              wire_mirror_div4
