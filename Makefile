@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated test signoff burst ratio-sweep clean
+.PHONY: all netlists generated layout test signoff burst ratio-sweep clean
 
 all: netlists generated
 
@@ -41,6 +41,18 @@ build/gen/%.sch: xschem/%_gen.py
 build/gen/mirror_div4.sch: xschem/mirror_gen.py
 	@mkdir -p build/gen
 	$(PYTHON) $< build/gen
+
+# ---------------------------------------------------------------- layout
+# Magic runs in build/layout, so its own output stays out of the tree.
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core.tcl \
+	  > ota_core.log 2>&1 || { tail -20 ota_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/ota_core.log; exit 1; }
 
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice

@@ -6,6 +6,11 @@
 .include ../spice/ota_div2.spice
 .include sources.spice
 
+* Leaves that signoff/ota_core.toml leaves to the bench. signoff/duiband.toml
+* lists them, and sign-off then drops these copies.
+.include ../build/xschem/bias_tree.spice
+.include ../build/xschem/mirror_div2.spice
+
 xbias  iref vss itap spare_q spare_fb spare_i spare_pk vbn   bias_tree
 xwbias vss iref vbn                                         wire_bias_tree
 
