@@ -12,12 +12,18 @@ from sheet import Sheet
 # ------------------------------------------------------------------- sizing
 
 NMOS_UNIT = (1, 4)          # W, L in um
+NMOS_TOP = (2, 2)
 PMOS_UNIT = (2, 4)
+PMOS_TOP = (1, 0.5)
 
 # Division is set by counting identical legs (legs_in : legs_out), never by
 # mixing series and parallel depth between input and output. Unequal depth gave
 # a ratio near 3.7 instead of 4 in simulation, which would move Q.
 # A leg is a self-cascode: 'bottom' units in series, then 'top' units in parallel.
+# The d2 output legs drain into pd near vdd - V_SG while the d1 output legs
+# drain into out near vcm, so both paths need a high output resistance to avoid
+# a systematic offset that also follows the supply. The tops are therefore
+# short and strong, and the PMOS turn-around is a self-cascode as well.
 DIVISIONS = {
     #    bottom  top  legs_in  legs_out  pmos_units
     1: dict(bottom=2, top=3, legs_in=2, legs_out=2, pmos=10),
@@ -27,9 +33,10 @@ DIVISIONS = {
 
 NOTES = {
     "nbot": "leg bottom, area for match in 200 kHz pole budget",
-    "ntop": "leg top, wider than bottom for low g_out",
+    "ntop": "leg top, 16 times the bottom pair's W/L for low g_out",
     "pdio": "turn-around diode, area for offset, 100 kHz pole",
     "pout": "turn-around output, copy of diode",
+    "ptop": "turn-around top, 4 times its bottom's W/L, small gate area on pd",
 }
 
 # ------------------------------------------------------------------- leg builder
@@ -44,7 +51,7 @@ def nmos_leg(sheet, x, y, prefix, drain, gate, bottom, top):
         node = upper
     for index in range(top):
         sheet.fet("nfet_01v8", x, y + 140 * (top - 1 - index),
-                  drain, gate, node, "vss", *NMOS_UNIT, NOTES["ntop"])
+                  drain, gate, node, "vss", *NMOS_TOP, NOTES["ntop"])
     return 140 * (bottom + top)
 
 
@@ -75,10 +82,12 @@ def build(division):
                      plan["bottom"], plan["top"])
             column += 1
 
-    # PMOS turn-around
+    # PMOS turn-around, one top on each bottom unit
     for unit in range(plan["pmos"]):
-        sheet.fet("pfet_01v8", 400 * unit, -300, "pd", "pd", "vdd", "vdd", *PMOS_UNIT, NOTES["pdio"])
-        sheet.fet("pfet_01v8", 400 * unit, -100, "out", "pd", "vdd", "vdd", *PMOS_UNIT, NOTES["pout"])
+        sheet.fet("pfet_01v8", 400 * unit, -700, "pd_mid", "pd", "vdd", "vdd", *PMOS_UNIT, NOTES["pdio"])
+        sheet.fet("pfet_01v8", 400 * unit, -500, "pd", "pd", "pd_mid", "vdd", *PMOS_TOP, NOTES["ptop"])
+        sheet.fet("pfet_01v8", 400 * unit, -300, "out_mid", "pd", "vdd", "vdd", *PMOS_UNIT, NOTES["pout"])
+        sheet.fet("pfet_01v8", 400 * unit, -100, "out", "pd", "out_mid", "vdd", *PMOS_TOP, NOTES["ptop"])
 
     return sheet
 

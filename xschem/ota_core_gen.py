@@ -12,6 +12,7 @@ from sheet import Sheet
 # ---------------------------------------------------------------- units
 PAIR = (0.5, 18)
 LEG = (8, 16)
+LEG_TOP = (8, 4)
 DIFFUSER_UNITS = 5
 DIODE_UNITS = 2
 LEG_UNITS = 4
@@ -23,17 +24,26 @@ def build():
         sheet.pin("iopin", 60, -1400 + 30 * k, port)
 
     # local diode and legs
-    sheet.text(200, -1480, "Local diode and bias legs", 0.4)
+    # Every unit carries a shorter top device (self-cascode), because a plain
+    # leg follows the supply through its V_SD and moved Gm by 2 % over 1.62 to 1.98 V.
+    sheet.text(200, -2080, "Local diode and bias legs, each unit a self-cascode", 0.4)
     for k in range(DIODE_UNITS):
-        sheet.fet("pfet_01v8", 300, -1300 + 150 * k, "itap", "itap", "vdd", "vdd", *LEG,
+        sheet.fet("pfet_01v8", 300, -1900 + 300 * k, "mb", "itap", "vdd", "vdd", *LEG,
                   "diode unit, 5 nA of the 10 nA tap, 128 um2 for matching" if k == 0 else "",
                   name=f"MB{k + 1}")
+        sheet.fet("pfet_01v8", 300, -1750 + 300 * k, "itap", "itap", "mb", "vdd", *LEG_TOP,
+                  "diode top, 4 times the unit's W/L" if k == 0 else "",
+                  name=f"MBT{k + 1}")
     for side in (1, 2):
         for k in range(LEG_UNITS):
-            sheet.fet("pfet_01v8", 900 + 700 * (side - 1), -1300 + 150 * k,
-                      f"s{side}", "itap", "vdd", "vdd", *LEG,
+            sheet.fet("pfet_01v8", 900 + 700 * (side - 1), -1900 + 300 * k,
+                      f"m{side}", "itap", "vdd", "vdd", *LEG,
                       "leg unit, four give 20 nA, IC about 0.03 for 0.1 V headroom" if k == 0 else "",
                       name=f"ML{side}{chr(65 + k)}")
+            sheet.fet("pfet_01v8", 900 + 700 * (side - 1), -1750 + 300 * k,
+                      f"s{side}", "itap", f"m{side}", "vdd", *LEG_TOP,
+                      "leg top, copy of the diode top" if k == 0 else "",
+                      name=f"MLT{side}{chr(65 + k)}")
 
     # input pair, each device in its own well
     sheet.text(200, -700, "Input pair, wells tied to s1 and s2", 0.4)
