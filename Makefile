@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout test signoff burst ratio-sweep clean
+.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep clean
 
 all: netlists generated
 
@@ -43,16 +43,25 @@ build/gen/mirror_div4.sch: xschem/mirror_gen.py
 	$(PYTHON) $< build/gen
 
 # ---------------------------------------------------------------- layout
-# Magic runs in build/layout, so its own output stays out of the tree.
-MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic runs in build/layout, so its own output stays out of the tree. It
+# exits with 0 after a script error, so only a fresh GDS counts as success.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/layout/ota_core.gds
 
 build/layout/ota_core.gds: layout/ota_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core.tcl \
-	  > ota_core.log 2>&1 || { tail -20 ota_core.log; exit 1; }
+	  < /dev/null > ota_core.log 2>&1 || { tail -20 ota_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/ota_core.log; exit 1; }
+
+# picture for the documents, drawn by KLayout's Python module
+layout-png: doc/ota_core_layout.png
+
+doc/ota_core_layout.png: build/layout/ota_core.gds layout/ota_core_png.py
+	$(PYTHON_EXE) layout/ota_core_png.py $< $@
 
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice
@@ -63,7 +72,7 @@ test: netlists generated
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: netlists generated
+signoff: netlists generated layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \

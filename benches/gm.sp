@@ -6,8 +6,8 @@
 .include ../spice/ota_div2.spice
 .include sources.spice
 
-* Leaves that signoff/ota_core.toml leaves to the bench. signoff/duiband.toml
-* lists them, and sign-off then drops these copies.
+* Built leaves for signoff/ota_core.toml, which lists the drawn core alone.
+* signoff/duiband.toml lists them too, and sign-off then drops these copies.
 .include ../build/xschem/bias_tree.spice
 .include ../build/xschem/mirror_div2.spice
 

@@ -10,26 +10,34 @@ set pair_l          18
 set diffuser_units  5
 set leg_w           8
 set leg_l           16
+set leg_top_l       4
 set leg_units       4
 set diode_units     2
 
 # ---------------------------------------------------------------- kit offsets
-# Metal of the pfet generator's terminals, measured from the gate edges
+# Terminal metal of the pfet generator, measured from the gate edges, and
+# the spacings by which its cells are placed
 set gate_strip_in   0.205
 set gate_strip_out  0.435
 set gate_strip_end  0.02
 set sd_strip_in     0.03
 set sd_strip_out    0.26
+set sd_reach        0.29
 set cell_margin     0.505
+set unit_foot       0.13
+set gate_contact    0.32
 set npc_space       0.29
+set poly_space      0.21
 set m1_space        0.145
+
+# ---------------------------------------------------------------- wiring
 set track           0.36
 set bus_width       0.5
 set bus_pitch       1.2
+set inner_width     0.4
+set inner_pitch     0.9
+set stack_gap       3.0
 set well_gap        1.4
-set unit_foot       0.13
-set gate_contact    0.32
-set poly_space      0.21
 
 if {$leg_units % 2} {
     error "the common-centroid row needs an even number of leg units"
@@ -96,6 +104,8 @@ set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $pair_w l $pair_l nf 1 guard 0 topc 1 botc 0]
 set leg_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $leg_w l $leg_l nf 1 guard 0]
+set leg_top_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $leg_w l $leg_top_l nf 1 guard 0]
 
 # With one gate contact the generator centres the cell on its outline, not
 # on the gate, so the gate's offset is read back from the unit cell.
@@ -114,12 +124,16 @@ load ota_core -silent
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- leg row
-# Legs and diode stand rotated, so the terminals face up (vdd) and down
-# (drains) and the gates face the neighbours. The itap bus runs in metal2
-# over the middle of the row, which leaves only s1 and s2 below it.
+# Every column is one self-cascode unit, the bottom device under the vdd bus
+# and its top device below it. Both stand rotated, so the terminals face up
+# and down and the gates face the neighbours. The inner nodes (m1, m2, mb)
+# run in metal2 through the gap between the two devices, itap over the middle
+# of the bottom devices, and s1 and s2 below the row.
 set row_pitch [expr {$leg_w + 2 * $cell_margin + $npc_space}]
 set half_w [expr {$leg_w / 2.0}]
 set half_l [expr {$leg_l / 2.0}]
+set top_half_l [expr {$leg_top_l / 2.0}]
+set cascode_y [expr {-($half_l + $top_half_l + 2 * $sd_reach + $stack_gap)}]
 
 set half {}
 for {set k 0} {$k < $leg_units} {incr k} {
@@ -131,17 +145,32 @@ set row_left [expr {-($count - 1) / 2.0 * $row_pitch}]
 set row_right [expr {-$row_left}]
 
 # bus heights, the source buses spaced to keep their coupling low
+set gap_middle [expr {-($half_l + $sd_reach + $stack_gap / 2.0)}]
 set bus_y(itap) 0
-set bus_y(s1)   [expr {-($half_l + 1.9)}]
+set bus_y(m1)   [expr {$gap_middle + $inner_pitch}]
+set bus_y(m2)   $gap_middle
+set bus_y(mb)   [expr {$gap_middle - $inner_pitch}]
+set bus_y(s1)   [expr {$cascode_y - ($top_half_l + 1.9)}]
 set bus_y(s2)   [expr {$bus_y(s1) - $bus_pitch}]
-set bus_net(A)  s1
-set bus_net(B)  s2
 
+array set inner_net {A m1 B m2 D mb}
+array set outer_net {A s1 B s2}
+array set name_stem {A ML1 B ML2 D MB}
+array set top_stem {A MLT1 B MLT2 D MBT}
 array set used {A 0 B 0 D 0 dummy 0}
-set name_stem(A) ML1
-set name_stem(B) ML2
-set name_stem(D) MB
-set name_stem(dummy) dummy_
+array set inner_x {}
+
+# strip edges of a column, from its centre
+set gate_in       [expr {$half_w + $gate_strip_in}]
+set gate_out      [expr {$half_w + $gate_strip_out}]
+set bottom_inner  [expr {-($half_l + $sd_strip_in)}]
+set bottom_outer  [expr {-($half_l + $sd_strip_out)}]
+set top_upper_in  [expr {$cascode_y + $top_half_l + $sd_strip_in}]
+set top_upper_out [expr {$cascode_y + $top_half_l + $sd_strip_out}]
+set top_lower_in  [expr {$cascode_y - $top_half_l - $sd_strip_in}]
+set top_lower_out [expr {$cascode_y - $top_half_l - $sd_strip_out}]
+set gate_low      [expr {$cascode_y - $top_half_l + $gate_strip_end}]
+set gate_high     [expr {$half_l - $gate_strip_end}]
 
 for {set i 0} {$i < $count} {incr i} {
     set role [lindex $row $i]
@@ -149,74 +178,89 @@ for {set i 0} {$i < $count} {incr i} {
     incr used($role)
     if {$role eq "D"} {
         set name MB$used(D)
+        set top_name MBT$used(D)
     } elseif {$role eq "dummy"} {
         set name [expr {$i == 0 ? "dummy_left" : "dummy_right"}]
+        set top_name ${name}_top
     } else {
-        set name $name_stem($role)[format %c [expr {64 + $used($role)}]]
+        set letter [format %c [expr {64 + $used($role)}]]
+        set name $name_stem($role)$letter
+        set top_name $top_stem($role)$letter
     }
     place_unit $leg_cell $name 90 $x 0
-
-    set gate_left_in  [expr {$x - $half_w - $gate_strip_in}]
-    set gate_left_out [expr {$x - $half_w - $gate_strip_out}]
-    set gate_top      [expr {$half_l - $gate_strip_end}]
-    set drain_bottom  [expr {-($half_l + $sd_strip_out)}]
+    place_unit $leg_top_cell $top_name 90 $x $cascode_y
 
     if {$role eq "dummy"} {
-        # gates and drain strapped to vdd, so lvs drops the dummy
+        # every terminal strapped to vdd, so lvs drops both devices
         foreach side {-1 1} {
-            draw_rect metal1 [expr {$x + $side * ($half_w + $gate_strip_in)}] $drain_bottom \
-                [expr {$x + $side * ($half_w + $gate_strip_out)}] [expr {$half_l + 0.2}]
+            draw_rect metal1 [expr {$x + $side * $gate_in}] $top_lower_out \
+                [expr {$x + $side * $gate_out}] [expr {$half_l + 0.2}]
         }
-        draw_rect metal1 [expr {$x - $half_w - $gate_strip_out}] $drain_bottom \
-            [expr {$x + $half_w + $gate_strip_out}] [expr {-($half_l + $sd_strip_in)}]
+        foreach {low high} [list $bottom_outer $bottom_inner $top_upper_in $top_upper_out \
+                                 $top_lower_out $top_lower_in] {
+            draw_rect metal1 [expr {$x - $gate_out}] $low [expr {$x + $gate_out}] $high
+        }
         continue
     }
 
-    # gate up to the itap bus
-    draw_via [expr {($gate_left_in + $gate_left_out) / 2.0}] $bus_y(itap)
+    # gates of both devices joined at the sides, and up to the itap bus
+    set low [expr {$role eq "D" ? $top_lower_out : $gate_low}]
+    foreach side {-1 1} {
+        draw_rect metal1 [expr {$x + $side * $gate_in}] $low [expr {$x + $side * $gate_out}] $gate_high
+    }
+    draw_via [expr {$x - ($gate_in + $gate_out) / 2.0}] $bus_y(itap)
+
+    # inner node through the gap of the stack to its bus
+    set net $inner_net($role)
+    draw_rect metal1 [expr {$x - $track / 2}] $top_upper_in [expr {$x + $track / 2}] $bottom_inner
+    draw_via $x $bus_y($net)
+    lappend inner_x($net) $x
 
     if {$role eq "D"} {
-        # diode drain strapped to its gates
-        draw_rect metal1 [expr {$x - $half_w - $gate_strip_out}] $drain_bottom \
-            [expr {$x + $half_w + $gate_strip_out}] [expr {-($half_l + $sd_strip_in)}]
-        foreach side {-1 1} {
-            draw_rect metal1 [expr {$x + $side * ($half_w + $gate_strip_in)}] $drain_bottom \
-                [expr {$x + $side * ($half_w + $gate_strip_out)}] 0
-        }
+        # diode top's drain strapped to the gates
+        draw_rect metal1 [expr {$x - $gate_out}] $top_lower_out [expr {$x + $gate_out}] $top_lower_in
         continue
     }
 
-    # drain down to its own bus
-    set net $bus_net($role)
-    draw_rect metal1 [expr {$x - $track / 2}] [expr {-($half_l + $sd_strip_in)}] \
+    # drain of the top device down to its own bus
+    set net $outer_net($role)
+    draw_rect metal1 [expr {$x - $track / 2}] $top_lower_in \
         [expr {$x + $track / 2}] [expr {$bus_y($net) - 0.18}]
     draw_via $x $bus_y($net)
 }
 
 # itap bus from the first gate to the last
-set gate_first [expr {$row_left + $row_pitch - $half_w - $gate_strip_out}]
-set gate_last [expr {$row_right - $row_pitch - $half_w - $gate_strip_in}]
+set gate_first [expr {$row_left + $row_pitch - $gate_out}]
+set gate_last [expr {$row_right - $row_pitch - $gate_in}]
 draw_rect metal2 $gate_first [expr {-$bus_width / 2}] $gate_last [expr {$bus_width / 2}]
 port_label itap metal2 $gate_first [expr {-$bus_width / 2}] \
     [expr {$gate_first + 1}] [expr {$bus_width / 2}]
 
+# inner buses, each over its own columns only
+foreach net {m1 m2 mb} {
+    set xs [lsort -real $inner_x($net)]
+    draw_rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$bus_y($net) - $inner_width / 2}] \
+        [expr {[lindex $xs end] + 0.3}] [expr {$bus_y($net) + $inner_width / 2}]
+}
+
 # vdd bus over the sources, and the well tap above it
-set row_edge [expr {$half_w + $gate_strip_out}]
+set row_edge $gate_out
 set tap_y [expr {$half_l + 0.895}]
 draw_rect metal1 [expr {$row_left - $row_edge}] [expr {$half_l + 0.13}] \
     [expr {$row_right + $row_edge}] [expr {$tap_y + 0.115}]
 draw_tap n [expr {$row_left - $half_w}] [expr {$row_right + $half_w}] $tap_y
 
-# A second well tap runs under the drains, because they lie more than 15 um
-# from the upper one (LU.3). The drain drops cross its local interconnect,
-# so it reaches metal1 only under the dummies, whose straps are on vdd.
-draw_tap n [expr {$row_left - $half_w}] [expr {$row_right + $half_w}] -$tap_y 0
+# A second well tap runs under the top devices, because their drains lie
+# more than 15 um from the upper one (LU.3). The drain drops cross its local
+# interconnect, so it reaches metal1 only under the dummies, which are on vdd.
+set lower_tap_y [expr {$cascode_y - ($top_half_l + 0.895)}]
+draw_tap n [expr {$row_left - $half_w}] [expr {$row_right + $half_w}] $lower_tap_y 0
 foreach x [list $row_left $row_right] {
-    draw_mcon [expr {$x - $half_w + 0.5}] [expr {$x + $half_w - 0.5}] -$tap_y
-    draw_rect metal1 [expr {$x - $half_w + 0.44}] [expr {-$tap_y - 0.115}] \
-        [expr {$x + $half_w - 0.44}] [expr {-($half_l + $sd_strip_in)}]
+    draw_mcon [expr {$x - $half_w + 0.5}] [expr {$x + $half_w - 0.5}] $lower_tap_y
+    draw_rect metal1 [expr {$x - $half_w + 0.44}] [expr {$lower_tap_y - 0.115}] \
+        [expr {$x + $half_w - 0.44}] $top_lower_in
 }
-draw_rect nwell [expr {$row_left - $half_w - 0.5}] [expr {-$tap_y - 0.205 - 0.18}] \
+draw_rect nwell [expr {$row_left - $half_w - 0.5}] [expr {$lower_tap_y - 0.205 - 0.18}] \
     [expr {$row_right + $half_w + 0.5}] [expr {$tap_y + 0.205 + 0.18}]
 port_label vdd metal1 [expr {$row_left - $row_edge}] [expr {$half_l + 0.13}] \
     [expr {$row_left}] [expr {$tap_y + 0.115}]
@@ -324,8 +368,9 @@ foreach group {1 2} sign {1 -1} own {s1 s2} other {s2 s1} gate {inp inn} {
 }
 
 # ---------------------------------------------------------------- buses
+# s1 and s2 end at the outer leg drops, both at the same length
 set group_edge [expr {$group_x + $track_out + 0.3}]
-set bus_left [expr {min($row_left - $row_edge, -$group_edge)}]
+set bus_left [expr {min($row_left + $row_pitch - $track / 2 - 0.3, -$group_edge)}]
 set bus_right [expr {-$bus_left}]
 foreach net {s1 s2} {
     draw_rect metal2 $bus_left [expr {$bus_y($net) - $bus_width / 2}] $bus_right [expr {$bus_y($net) + $bus_width / 2}]

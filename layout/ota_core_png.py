@@ -22,6 +22,8 @@ SHOWN = [
     (68, 20),   # met1
     (68, 44),   # via1
     (69, 20),   # met2
+    (68, 5),    # met1 port labels
+    (69, 5),    # met2 port labels
 ]
 
 WIDTH = 2400
@@ -43,6 +45,9 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "2")
+    view.set_config("apply-text-trans", "true")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
