@@ -6,6 +6,11 @@
 .include ../spice/ota_div2.spice
 .include sources.spice
 
+* Built leaves for signoff/ota_core.toml, which lists the drawn core alone.
+* signoff/duiband.toml lists them too, and sign-off then drops these copies.
+.include ../build/xschem/bias_tree.spice
+.include ../build/xschem/mirror_div2.spice
+
 xbias  iref vss itap spare_q spare_fb spare_i spare_pk vbn   bias_tree
 xwbias vss iref vbn                                         wire_bias_tree
 
