@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated test signoff burst ratio-sweep clean
+.PHONY: all netlists generated test signoff burst ratio-sweep crossings clean
 
 all: netlists generated
 
@@ -45,6 +45,10 @@ build/gen/mirror_div4.sch: xschem/mirror_gen.py
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
+
+# shortest bench of each block at the crossings, outside CI
+crossings: netlists
+	$(PYTHON) sweeps/crossings.py
 
 # ---------------------------------------------------------------- tests and sign-off
 test: netlists generated
