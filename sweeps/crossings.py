@@ -6,6 +6,7 @@
 
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -25,16 +26,18 @@ BENCHES = {"gm": 0, "ota_char": 0, "ac": 30, "headroom": 10, "startup": 0, "supp
 
 # ---------------------------------------------------------------- crossings
 # ss keeps high R and C and ff keeps low R and C, as in the CI corners, so only
-# supply and temperature are crossed. sf and fs take typical R and C.
+# supply and temperature are crossed. sf and fs take the R and C that push f0
+# the same way as the supply and temperature: low when high and hot, high when
+# low and cold.
 CROSSINGS = [
     {"name": "ss_1v62_70c", "process": "ss", "vdd": 1.62, "temp": 70, "res": "high", "cap": "high"},
     {"name": "ff_1v98_0c",  "process": "ff", "vdd": 1.98, "temp": 0,  "res": "low",  "cap": "low"},
     {"name": "ff_1v62_70c", "process": "ff", "vdd": 1.62, "temp": 70, "res": "low",  "cap": "low"},
     {"name": "ss_1v98_0c",  "process": "ss", "vdd": 1.98, "temp": 0,  "res": "high", "cap": "high"},
-    {"name": "sf_1v98_70c", "process": "sf", "vdd": 1.98, "temp": 70},
-    {"name": "fs_1v98_70c", "process": "fs", "vdd": 1.98, "temp": 70},
-    {"name": "sf_1v62_0c",  "process": "sf", "vdd": 1.62, "temp": 0},
-    {"name": "fs_1v62_0c",  "process": "fs", "vdd": 1.62, "temp": 0},
+    {"name": "sf_1v98_70c", "process": "sf", "vdd": 1.98, "temp": 70, "res": "low",  "cap": "low"},
+    {"name": "fs_1v98_70c", "process": "fs", "vdd": 1.98, "temp": 70, "res": "low",  "cap": "low"},
+    {"name": "sf_1v62_0c",  "process": "sf", "vdd": 1.62, "temp": 0,  "res": "high", "cap": "high"},
+    {"name": "fs_1v62_0c",  "process": "fs", "vdd": 1.62, "temp": 0,  "res": "high", "cap": "high"},
 
     # Slow devices at the low supply and cold have the least leg headroom, the
     # slowest start-up and the most mirror phase lag, and low MIM capacitance
@@ -162,7 +165,8 @@ def run(path, rows):
         name = crossing["name"]
         table = []
         for bench, samples in BENCHES.items():
-            command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", name]
+            command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", name,
+                       "-j", str(len(os.sched_getaffinity(0)))]
             if samples:
                 command += ["--samples", str(samples)]
             start = time.monotonic()
