@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep clean
+.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep crossings clean
 
 all: netlists generated
 
@@ -66,6 +66,10 @@ doc/ota_core_layout.png: build/layout/ota_core.gds layout/ota_core_png.py
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
+
+# shortest bench of each block at the crossings, outside CI
+crossings: netlists layout
+	$(PYTHON) sweeps/crossings.py
 
 # ---------------------------------------------------------------- tests and sign-off
 test: netlists generated
