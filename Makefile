@@ -67,9 +67,11 @@ doc/ota_core_layout.png: build/layout/ota_core.gds layout/ota_core_png.py
 ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
 
-# shortest bench of each block at the crossings, outside CI
+# shortest bench of each block at the crossings, outside CI, on the extracted
+# core and again on the schematic
 crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py
+	$(PYTHON) sweeps/crossings.py --schematic
 
 # ---------------------------------------------------------------- tests and sign-off
 test: netlists generated
