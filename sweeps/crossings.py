@@ -144,13 +144,18 @@ def limit(row):
     return f"<= {row['max']:g} {unit}".strip()
 
 
-def judge(row, lines):
+def judge(row, lines, schematic=False):
     """samples, figure and result of one row at one crossing, and whether it failed."""
     pattern = re.compile(rf"^row {re.escape(row['name'])}, ([^:]+): (.*)$")
     match = next((pattern.match(line) for line in lines if pattern.match(line)), None)
     if match is None:
         return "-", "none", "no figure", True
     state, detail = match[1], match[2]
+
+    # signoff sim names the view of a schematic run in each row line
+    view = " on the schematic"
+    if schematic:
+        state = state[:-len(view)] if state.endswith(view) else f"{state} (view not named)"
     if state not in ("met", "missed"):
         return "-", "none", state, True
     read = figure(row, state, detail)
@@ -184,7 +189,7 @@ def run(path, rows, schematic):
                 notes.append(f"{name} {bench}: signoff sim exited {result.returncode}: {error}")
             for row in rows:
                 if row["figure"].split(".")[0] == bench:
-                    samples_run, text, verdict, miss = judge(row, lines)
+                    samples_run, text, verdict, miss = judge(row, lines, schematic)
                     failed |= miss
                     table.append((row["name"], bench, samples_run, text, limit(row), verdict))
         tables[name] = table

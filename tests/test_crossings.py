@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# test_crossings.py
+# Reading of judged row lines in the crossings record
+# ------------------------------------------------------------------------------
+
+from sweeps import crossings
+
+F0_ROW = {"name": "centre_frequency_mismatch", "figure": "ac.f0_hz", "min": 750, "max": 1250,
+          "samples": 30, "statistic": "3sigma", "unit": "Hz"}
+GM_ROW = {"name": "gm_flatness", "figure": "gm.gm_dev_pct", "max": 10, "unit": "%"}
+LEG_ROW = {"name": "leg_headroom", "figure": "headroom.leg_vsd_mv", "min": 100, "unit": "mV"}
+STRETCH_ROW = {"name": "supply_current_stretch", "figure": "supply.i_ua", "max": 0.6,
+               "unit": "uA", "stretch": True}
+
+
+# ---------------------------------------------------------------- figures read
+def test_3sigma_ends():
+    lines = ["row centre_frequency_mismatch, met: 779.3994 Hz (at least 750, at most 1250) "
+             "at slow_cold, 3sigma of 30 samples; 2 values from 779.4 to 869.65"]
+    assert crossings.judge(F0_ROW, lines) == ("30", "779.4 to 869.65", "met", False)
+
+
+def test_missed_row_fails():
+    lines = ["row gm_flatness, missed: 27.851 % (at most 10) at tt"]
+    assert crossings.judge(GM_ROW, lines) == ("-", "27.851", "missed", True)
+
+
+def test_worst_sample():
+    lines = ["row leg_headroom, met: 172.22 mV (at least 100) at slow_cold sample 9; "
+             "10 values from 172.22 to 190.53"]
+    assert crossings.judge(LEG_ROW, lines) == ("10", "172.22", "met", False)
+
+
+def test_missed_stretch_does_not_fail():
+    lines = ["row supply_current_stretch, missed: 0.71 uA (at most 0.6) at tt"]
+    assert crossings.judge(STRETCH_ROW, lines)[2:] == ("missed (stretch)", False)
+
+
+# ---------------------------------------------------------------- lines that can't be read
+def test_absent_row_fails():
+    lines = ["row quality_factor, met: 2.05 (at least 1.6, at most 2.4) at tt"]
+    assert crossings.judge(GM_ROW, lines) == ("-", "none", "no figure", True)
+
+
+def test_nan_figure_fails():
+    lines = ["row gm_flatness, met: nan % (at most 10) at tt"]
+    assert crossings.judge(GM_ROW, lines)[3] is True
+
+
+def test_other_state_fails():
+    lines = ["row gm_flatness, failed: 30 of 30 runs failed at tt"]
+    assert crossings.judge(GM_ROW, lines)[2:] == ("failed", True)
+
+
+def test_limits():
+    assert crossings.limit(F0_ROW) == "750 to 1250 Hz"
+    assert crossings.limit(GM_ROW) == "<= 10 %"
+    assert crossings.limit(LEG_ROW) == ">= 100 mV"
+
+
+# ---------------------------------------------------------------- schematic view
+def test_schematic_view_named():
+    lines = ["row gm_flatness, met on the schematic: 0.92 % (at most 10) at tt"]
+    assert crossings.judge(GM_ROW, lines, schematic=True) == ("-", "0.92", "met", False)
+
+
+def test_schematic_view_missing_fails():
+    lines = ["row gm_flatness, met: 0.92 % (at most 10) at tt"]
+    assert crossings.judge(GM_ROW, lines, schematic=True)[3] is True
+
+
+def test_schematic_line_in_extracted_run_fails():
+    lines = ["row gm_flatness, met on the schematic: 0.92 % (at most 10) at tt"]
+    assert crossings.judge(GM_ROW, lines)[3] is True
