@@ -11,8 +11,10 @@ Design review
 
 The plan was reviewed against the specification before any design work, by working
 concrete failing cases through it by hand and with small numerical models. The table
-keeps each finding, its severity, the fix and the test or run that covers it. Results are
-from the schematic netlists in `signoff run signoff/duiband.toml` unless stated otherwise.
+keeps each finding, its severity, the fix and the test or run that covers it. Results in
+sections 1 and 2 are from the schematic netlists of the first cut in
+`signoff run signoff/duiband.toml`, unless stated otherwise. The README gives the figures
+of the present revision.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +146,8 @@ four held and were mended. The fifth concerns work that is not built yet.
        sized for about 1 % sigma.
      - Rows quality_factor_mismatch and centre_frequency_mismatch (20 samples at tt):
        Q 1.807 to 2.120, f0 948 to 1044 Hz. Tap sigma 1.03 % and leg sigma 0.93 %
-       (block mismatch runs of 24 and 25 samples at tt, outside CI).
+       (block mismatch runs of 24 and 25 samples at tt, outside CI). The rows now run
+       at three corners with 30 samples (R16).
    * - R14
      - medium
      - The peak detector is a feedback loop whose stability was never shown, and a
@@ -158,22 +161,108 @@ four held and were mended. The fifth concerns work that is not built yet.
        miss at fast and hot with low supply would force a redraw.
      - The crossings run before the corners count as closed and before the OTA core is
        drawn, and again on the extracted core.
-     - Not built yet. Listed as crossings in signoff/pending.
+     - `make crossings` (R18), run on the schematic and on the extracted core before and
+       after f0 was re-centred. Every row is met at all ten crossings.
 
-3. Observations from block runs
+3. Review of the corners and the drawn core
+-------------------------------------------
+
+The plan for closing corners, crossings and mismatch and for drawing the OTA core was
+reviewed in the same way, with the figures of the schematic at that time (ac bench with
+20 mismatch samples). Results are from the run named in each row. "Extracted" means the
+drawn ota_core, extracted by Magic, in every OTA of the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R16
+     - high
+     - The f0 mismatch row ran at tt only. Its 3-sigma high end was 1264.2 Hz at fast_hot
+       and 1256.2 Hz at ff, 1.98 V, 0 C, low R and C, against 1250 Hz.
+     - The supply term of Gm removed (R17). The rows of f0, Q and idle env mismatch run at
+       tt, slow_cold and fast_hot with 30 samples. C1 and C2 scaled together by 1.0033 in
+       area, the ratio that gives equal margins to the highest and lowest 3-sigma ends
+       over the corners and crossings of the extracted core (1223.4 Hz at ff, 1.98 V,
+       0 C and 771.0 Hz at slow_cold before the change).
+     - Rows centre_frequency_mismatch, quality_factor_mismatch and envelope_idle_spread
+       at three corners (signoff run at commit a3f23ea, extracted): f0 768.6 Hz at
+       slow_cold to 1200.8 Hz at fast_hot. doc/records/crossings.txt: highest end
+       1219.6 Hz (ff_1v98_0c), lowest 769.9 Hz (ss_1v98_0c).
+   * - R17
+     - high
+     - The MIM's own corners move f0 by +12.5 and -10 %, which leaves the transistors a
+       few per cent. Gm rose 4.6 % from 1.62 to 1.98 V at fast_hot. Moving the pair toward
+       weak inversion would raise the Gm deviation at +-150 mV from 3.2 % to about 12 %
+       and buys little tracking.
+     - The pair stays near IC 2. Legs, local diode, bias taps and the mirrors' turn-around
+       are cascoded (doc/failures.rst, entry 7). The f0 mismatch comes about 90 % from
+       the mirrors, and the area that would cut it breaks the phase row (entry 9), so
+       the sizes stay.
+     - gm bench with `--at vdd=1.62,1.98`: +0.15 % at fast_hot, +0.17 % at tt, +0.19 % at
+       slow_cold (schematic). gm_flatness (signoff run at commit a3f23ea, extracted):
+       0.91 % at tt, 1.36 % at slow_cold.
+   * - R18
+     - medium
+     - The crossings had never run, and ff at 0 C already missed the f0 mismatch row.
+     - `make crossings` runs gm, ota_char, ac with 30 mismatch samples, headroom with 10,
+       startup and supply at ten crossings of process, supply, temperature and R and C,
+       through a scratch configuration in build/crossings, and writes a record with its
+       generator, commit and view.
+     - doc/records/crossings.txt (extracted, commit a29f02b) and
+       doc/records/crossings_schematic.txt (commit a3f23ea, same circuit): no miss.
+   * - R19
+     - medium
+     - ota_core had no substrate port, so the n-well capacitance that Magic extracts had
+       nowhere to land, and deleting the core's wire loads would also have dropped the
+       itap, d1 and d2 routes that lie outside the drawn cell. Capacitance on s1 and s2
+       gives phase lead and lowers Q slightly. A larger move would mean a wiring fault.
+     - vss port and substrate tap on ota_core. The routes outside the cell stay as
+       estimated loads in spice/wire_ota.spice at the ota_divN level.
+     - signoff/ota_core.toml: drc, lvs (32 devices, 7 ports) and pex pass, s1 and s2 carry
+       20.3 and 21.8 fF to vss. Extracted against schematic (`signoff sim`, no mismatch):
+       Q -0.07 to -0.09 %, ota_char phase 0.020 to 0.029 deg of lead at the three
+       corners (README, section 4).
+   * - R20
+     - medium
+     - The divide-by-4 offset samples had a mean near 6.5 mV and the divide-by-2 near
+       4.4 mV, a systematic offset that a symmetric core should not have.
+     - The cascoded turn-around and mirror tops of R17 (doc/failures.rst, entry 8).
+     - offset bench with no mismatch (schematic): 0.92 and 1.31 mV at tt, 1.17 and 1.66 mV
+       at fast_hot. Rows ota_offset_corners and ota_offset_div2 hold both 3-sigma ends at
+       three corners (signoff run at commit a3f23ea, extracted): -36.0 and +30.9 mV at
+       worst.
+   * - R21
+     - medium
+     - With the core drawn, a circuit fault patched into its generator or schematic alone
+       never reaches the extraction that is simulated, and rebuilt or lvs would catch it
+       instead of the row it is aimed at.
+     - The planted diffuser fault patches the layout script, the generator and the
+       schematic together, so lvs still matches and the extraction carries it.
+     - faults check of signoff/duiband.toml (signoff run at commit a3f23ea, extracted):
+       diffuser_single_unit caught by gm_flatness, 23.2 to 29.7 % over the three
+       corners. The well fault of signoff/ota_core.toml is caught by lvs.
+
+4. Observations from block runs
 -------------------------------
 
 The block sizing runs (scratch benches at tt, ss and ff, outside CI) left the following
-points, none of which fails a row. They are to be checked again when the corners are
-closed.
+points, none of which fails a row.
 
-- The n-well capacitance of s1 and s2 is not in the estimated wire loads of ota_core.
-  Extraction of the drawn core will include it.
+- The n-well capacitance of s1 and s2 was not in the estimated wire loads of ota_core.
+  The extraction of the drawn core now carries it (R19).
 - At out = 0.12 V, the lower edge of the window, the output conductance of the mirrors
   rises to 1.6 to 14 nS, so the OTA gain falls to about 20 to 25 dB there. The headroom
-  bench keeps bp at 0.186 V and lp at 0.213 V or above at slow_cold.
-- The divide-by-2 mirror's NMOS pole is 200 kHz at ff and 70 C, exactly on its floor.
-- The mirrors give 2.5 to 5 mV of systematic offset, because the d2 output drain sits
-  near 1.0 V and the d1 output at 0.28 V.
+  bench keeps bp at 0.173 V and lp at 0.196 V or above at slow_cold (signoff run at
+  commit a3f23ea, extracted).
+- The divide-by-2 mirror's NMOS pole was 200 kHz at ff and 70 C, exactly on its floor,
+  before its tops were changed to 2/2 um. The ota_char phase rows hold the result.
+- The mirrors gave 2.5 to 5 mV of systematic offset before their turn-around was
+  cascoded (R20).
 - Below 0.1 V the OTA output stage adds 65 to 105 fF to rect. The envelope rise did not
   suffer at any CI corner.

@@ -40,8 +40,9 @@ Cause: the core's Gm is 107 nS at 20 nA (`make ratio-sweep`), not the 150 nS est
 for the plan, so the divide-by-2 OTA gives 55.9 nS (ota_char bench, tt).
 
 Fix: C1 and C2 are seven 24.5 um MIM units (8.5 pF), and C2 keeps its 0.4 pF trim unit.
-The ac bench gives 994 Hz at tt. The smaller capacitors raise the noise to 224 uV rms
-(noise bench, tt), still under the 500 uV limit.
+The ac bench gave 994 Hz at tt. The smaller capacitors raise the noise to 224 uV rms
+(noise bench, tt), still under the 500 uV limit. The units are now 24.54 um, which
+centres f0 between the limits (design review, R16).
 
 3. Division by series depth gave 3.7 instead of 4
 -------------------------------------------------
@@ -72,23 +73,125 @@ Fix: 30 units in series give 50.2 pA at tt, 44.7 pA at ss and 0 C and 57.1 pA at
 5. Divide-by-4 offset above its 25 mV target
 --------------------------------------------
 
-The offset bench gives 35 mV at 3 sigma for the divide-by-4 OTA (50 samples at tt),
-against the 25 mV design target. The 50 mV limit of the specification is met.
+The offset bench gives -35.3 to +33.1 mV at 3 sigma for the divide-by-4 OTA (50 samples
+at tt, extracted core), and -36.0 mV at worst over the three corners, against the 25 mV
+design target. The 50 mV limit of the specification is met.
 
-Cause: the output mirror alone gives 24.5 mV at 3 sigma (a scratch mismatch run of
-mirror_div4 over 24 seeds at tt). Its PMOS turn-around carries only I_B/4, and more area
-would pull its pole under the 100 kHz floor that keeps Q in range.
+Cause: the output mirror alone gave 24.5 mV at 3 sigma (a scratch mismatch run of
+mirror_div4 over 24 seeds at tt, before the mirrors were cascoded). Its PMOS turn-around
+carries only I_B/4, and more area would pull its pole under the 100 kHz floor that keeps
+Q in range.
 
-Fix: none yet. The idle spread of env that follows from it is stated and held by the
+Fix: none. The idle spread of env that follows from it is stated and held by the
 envelope_idle_spread row.
 
 6. Centre frequency spread above its 15 % target
 ------------------------------------------------
 
-The ac bench gives 808 Hz at slow_cold and 1208 Hz at fast_hot, -19 % and +22 % from the
-994 Hz at tt, against a design target of 15 %. The 25 % limit is met.
+The ac bench gives 827.3 Hz at slow_cold and 1142.5 Hz at fast_hot, -15.4 % and +16.9 %
+from the 977.3 Hz at tt (signoff run, extracted core), against a design target of 15 %.
+Before the supply term of Gm was removed (entry 7) it was -19 % and +22 %. The 25 % limit
+is met.
 
-Cause: Gm of the OTAs is 9 % lower at slow_cold than at tt (ota_char bench), and the MIM
-capacitance is high there, and both move the other way at fast_hot.
+Cause: the MIM's own corners move C1 and C2 by -11.1 % and +11.6 %, which alone moves f0
+by +12.5 % and -10 %. Gm of the divide-by-2 OTA adds the rest: 52.2, 55.0 and 56.9 nS at
+slow_cold, tt and fast_hot (gm bench, schematic).
 
-Fix: none yet. The spread is to be revisited when the corners are closed.
+Fix: none within the OTA. The spread left for mismatch is held by the
+centre_frequency_mismatch row at all three corners and in the crossings record.
+
+7. Gm rose 4.6 % from 1.62 V to 1.98 V
+--------------------------------------
+
+At fast_hot the divide-by-2 OTA gave 57.50 nS at 1.62 V and 60.14 nS at 1.98 V (gm bench
+with `--at vdd=1.62,1.98`, schematic), and f0 rose by 4.5 % at ff and 70 C over the same
+range. The f0 mismatch row then missed its limit at fast_hot (3 sigma high end 1264.2 Hz,
+20 samples), where it had not been run.
+
+Cause: three devices set a current while their V_DS follows vdd. The same gm bench, with
+one block at a time put back to its earlier form, gave the following supply terms at
+fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device put back
+     - drain sits at
+     - Gm from 1.62 V to 1.98 V
+   * - plain core legs and local diode
+     - s1 and s2, set by the inputs
+     - +2.19 %
+   * - plain bias_tree taps
+     - itap, vdd less the V_SG of the core's local diode
+     - +2.04 %
+   * - plain mirror_div2 turn-around and tops
+     - pd, near vdd less V_SG, against out near vcm
+     - +0.67 %
+   * - all three
+     -
+     - +4.59 %
+
+Fix: every leg and local-diode unit of the core is a self-cascode (an 8/4 top over the
+8/16 unit), every bias tap has an NMOS cascode whose gate comes from a cascode diode
+stacked on the reference diode, and the mirrors have a self-cascoded PMOS turn-around and
+2/2 NMOS tops. The gm bench now gives 56.81 and 56.90 nS (+0.15 %) at fast_hot, and the
+Gm deviation over +-150 mV fell from 1.30 % to 0.45 % there with the core's legs alone
+cascoded, because a plain leg's current also moves with s1 and s2 through the input swing.
+
+8. Systematic offset of 4.6 mV and 5.9 mV
+-----------------------------------------
+
+The means of the offset samples were 6.5 mV (divide by 4) and 4.4 mV (divide by 2), and a
+run with no mismatch (`signoff sim ... offset --samples 0`, tt, schematic) gave 4.64 mV
+and 5.85 mV. A symmetric core should give none.
+
+Cause: the mirrors. With only the mirrors put back to their earlier form, the offset
+without mismatch was 4.65 mV and 5.87 mV, and the core and bias tree moved it by less
+than 0.1 mV. The d2 output legs drain into pd, near vdd - V_SG, while the d1 output legs
+drain into out near vcm, so the finite output resistance of the plain legs made the two
+paths unequal.
+
+Fix: the cascodes of entry 7. The offset with no mismatch is now 0.92 mV and 1.31 mV at
+tt, 0.67 mV and 0.94 mV at slow_cold, and 1.17 mV and 1.66 mV at fast_hot (same bench,
+schematic). What is left is under 5 % of the 3-sigma mismatch spread and was not traced
+further.
+
+9. Twice the mirror area broke the phase row
+--------------------------------------------
+
+The f0 spread from mismatch is 1.7 to 2.1 % sigma (ac bench, 30 samples), and a larger
+unit area was tried to cut it. In the gm bench (30 samples at tt, schematic) the sigma
+of Gm was 1.33 nS, 0.99 nS with four times the NMOS mirror area and 1.15 nS with four
+times the PMOS turn-around area, so the mirrors give about 90 % of the variance. Twice
+the area of both gave 0.97 nS, but the ota_char bench then gave -1.013 deg at slow_cold
+against the -1 deg limit. One and a half times the area of mirror_div2 alone, by legs
+6:3 and nine turn-around units, gave 1.23 nS and -0.70 deg.
+
+Cause: the mirrors run in weak inversion at a fixed current, so their pole falls in
+proportion to the gate area that sets their matching.
+
+Fix: the mirror sizes stay. The f0 spread is centred between the limits by calculation
+(doc/design_review.rst, R16) and held by the mismatch rows at three corners.
+
+10. The first drawn core lacked the leg tops
+--------------------------------------------
+
+The first layout script drew the core as it was before the cascodes of entry 7, and lvs
+refused it: 15 pfet classes in the layout against 18 in the schematic, and nets mb, m1
+and m2 unmatched.
+
+Cause: the schematic changed after the layout was started.
+
+Fix: each leg and diode unit is a column of two devices, the 8/16 unit under the vdd bus
+and its 8/4 top below it, with m1, m2 and mb on metal2 buses between them. lvs of
+signoff/ota_core.toml matches 32 devices and 7 ports.
+
+11. A script error left a stale GDS
+-----------------------------------
+
+Magic exits with 0 after an error in its Tcl script, so `make layout` could leave the
+previous build/layout/ota_core.gds in place and report success.
+
+Cause: Magic's exit status does not follow its script.
+
+Fix: the layout rule deletes the GDS first and fails unless a new one is written.

@@ -3,14 +3,16 @@
 duiband is one channel of a nanowatt Gm-C filter bank in SKY130 (sky130A, `sky130_fd_pr`).
 A single-ended audio signal passes a second-order bandpass centred on 1 kHz with a Q of 2,
 and a peak detector turns the band into an envelope for a classifier that sleeps until the
-band carries energy. The whole channel draws 0.37 uA with its reference (supply bench,
-tt, schematic). Every transconductor is a symmetric-diffuser OTA: a PMOS pair whose
-sources are joined by two triode PMOS diffusers, with its output current divided by
+band carries energy. The whole channel draws 0.360 uA with its reference (supply bench,
+tt, extracted OTA core). Every transconductor is a symmetric-diffuser OTA: a PMOS pair
+whose sources are joined by two triode PMOS diffusers, with its output current divided by
 series-parallel NMOS unit mirrors.
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel is a first cut
-on transistors at every corner of the locked limits. It is not signed off, and the open
-items are listed in `signoff/pending` and in section 4.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets every
+row of the locked limits but the model's at every corner, over mismatch and at the
+crossings, with the OTA core drawn and extracted in every OTA. It is not signed off,
+because the model is not built, and the open items are listed in `signoff/pending` and
+in section 6.
 
 ## 1. Block diagram
 
@@ -24,10 +26,13 @@ items are listed in `signoff/pending` and in section 4.
   iref ──▶ bias_tree ──▶ a 10 nA tap for each OTA, vbn for the leak sink
 ```
 
-The OTA core (`xschem/ota_core.sch`) has a local PMOS diode on its tap, two 20 nA PMOS
-legs, a 0.5/18 um input pair and, between the pair sources, two diffusers of five pair
-units in series (ratio 0.2), each in the n-well of the pair device that shares its gate.
-The ratio comes from the sweep in `doc/records/ratio_sweep.txt` (`make ratio-sweep`).
+The OTA core (`xschem/ota_core.sch`, drawn by `layout/ota_core.tcl`) has a local PMOS
+diode on its tap, two 20 nA PMOS legs, a 0.5/18 um input pair and, between the pair
+sources, two diffusers of five pair units in series (ratio 0.2), each in the n-well of
+the pair device that shares its gate. The ratio comes from the sweep in
+`doc/records/ratio_sweep.txt` (`make ratio-sweep`). Every leg and diode unit is a
+self-cascode, the mirrors' turn-around is one too, and every bias tap is cascoded, which
+holds Gm within 0.2 % from 1.62 to 1.98 V (gm bench, schematic).
 
 ## 2. Ports
 
@@ -42,94 +47,148 @@ The top cell `duiband` (`spice/duiband.spice`) has the following ports.
 | vin  | input  | vcm +- 0.1 V, +- 0.25 V overload | DC-coupled |
 | bp   | output | vcm +- 0.12 V | bandpass, unbuffered, 50 fF load at most |
 | lp   | output | vcm +- 0.12 V | lowpass, unbuffered, 50 fF load at most |
-| env  | output | own idle level plus the envelope | idle level -32 to +30 mV from vcm (3 sigma, ac bench, 20 samples at tt, schematic) |
+| env  | output | own idle level plus the envelope | idle level -36.1 to +35.8 mV from vcm (3 sigma, ac bench, 30 samples at tt, extracted core) |
 
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
 
 ## 3. Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with junction
-areas and estimated wire loads), in the run `signoff run signoff/duiband.toml` of this
-revision (`make test`), at the corner given. No figure comes from an extracted layout or
-from the model yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R
-and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
+Every figure below comes from the run `signoff run signoff/duiband.toml` of commit
+a3f23ea (`make test`), with the drawn ota_core extracted by Magic in every OTA and the
+other leaves as xschem netlists with junction areas and estimated wire loads. No figure
+comes from the model yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
+high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
 
 The rows of the specification are held as follows.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| centre frequency | 750 to 1250 Hz | 994.3 Hz | 807.8 Hz (slow_cold), 1208.3 Hz (fast_hot) | ac |
-| Q | 1.6 to 2.4 | 1.983 | 1.966 (slow_cold) | ac |
-| Gm deviation over +-150 mV | 10 % | 2.01 % | 2.75 % (slow_cold) | gm |
-| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -79.5 dBc | -72.8 dBc (fast_hot) | hd3 |
-| supply current with iref | 1.0 uA (stretch 0.6) | 0.365 uA | tt only | supply |
-| output noise, 300 Hz to 3 kHz | 500 uV rms | 224 uV rms | tt only | noise |
-| OTA offset, divide by 4, 3 sigma | 50 mV | -28.5 to +41.4 mV | 50 samples at tt | offset |
-| envelope rise, 1 kHz burst | 50 mV | 92.3 mV | 69.1 mV (slow_cold) | burst |
-| rejection at 250 Hz | 10 dB | 16.9 dB | 12.4 dB (slow_cold) | burst |
-| rejection at 4 kHz | 10 dB | 19.8 dB | 15.6 dB (fast_hot) | burst |
-| ring-down after overload | 10 ms | 3.05 ms | 3.82 ms (slow_cold) | ringdown |
-| bias start-up | 2 ms | 0.091 ms | 0.111 ms (slow_cold) | startup |
+| centre frequency | 750 to 1250 Hz | 974.2 Hz | 824.7 Hz (slow_cold), 1138.9 Hz (fast_hot) | ac |
+| Q | 1.6 to 2.4 | 2.050 | 2.036 (slow_cold), 2.061 (fast_hot) | ac |
+| Gm deviation over +-150 mV | 10 % | 0.91 % | 1.36 % (slow_cold) | gm |
+| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -86.3 dBc | -72.7 dBc (fast_hot) | hd3 |
+| supply current with iref | 1.0 uA (stretch 0.6) | 0.360 uA | tt only | supply |
+| output noise, 300 Hz to 3 kHz | 500 uV rms | 247 uV rms | tt only | noise |
+| OTA offset, divide by 4, 3 sigma | 50 mV | -35.3 to +33.1 mV | 50 samples at tt | offset |
+| envelope rise, 1 kHz burst | 50 mV | 95.5 mV | 73.8 mV (slow_cold) | burst |
+| rejection at 250 Hz | 10 dB | 16.9 dB | 13.1 dB (slow_cold) | burst |
+| rejection at 4 kHz | 10 dB | 21.1 dB | 18.0 dB (fast_hot) | burst |
+| ring-down after overload | 10 ms | 3.55 ms | 3.78 ms (slow_cold) | ringdown |
+| bias start-up | 2 ms | 0.145 ms | 0.171 ms (slow_cold) | startup |
 | model against transistors | 5 % | not built | | model |
 
-The project adds the following rows of its own.
+The project adds the following rows of its own. The mismatch rows run at all three
+corners, with fixed seeds.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| envelope release after the 1 kHz burst | 30 ms | 17.4 ms | 17.4 ms (tt) | burst |
-| peak-detector step overshoot | 10 % | 0.0001 % | 0.001 % (slow_cold) | peak_step |
-| peak-detector settling to 2 % | 1 ms | 0.45 ms | 0.54 ms (slow_cold) | peak_step |
-| Q, mean +- 3 sigma of mismatch | 1.6 to 2.4 | 1.807 to 2.120 | 20 samples at tt | ac |
-| f0, mean +- 3 sigma of mismatch | 750 to 1250 Hz | 948 to 1044 Hz | 20 samples at tt | ac |
-| idle env against vcm, mean +- 3 sigma | +-50 mV | -31.9 to +29.6 mV | 20 samples at tt | ac |
-| OTA phase at 1 kHz, divide by 2 and 4 | -1 deg | -0.44 deg | -0.48 deg (slow_cold) | ota_char |
-| least leg V_SD during a full tone | 100 mV | | 187 mV (slow_cold, 10 samples) | headroom |
-| lowest bp and lp during a full tone | 0.12 V | | 0.186 V and 0.213 V (slow_cold, 10 samples) | headroom |
-| OTA offset, divide by 2, 3 sigma | 50 mV | -19.4 to +28.1 mV | 50 samples at tt | offset |
+| envelope release after the 1 kHz burst | 30 ms | 18.1 ms | 18.1 ms (tt) | burst |
+| peak-detector step overshoot | 10 % | below 0.0001 % | below 0.0001 % (slow_cold) | peak_step |
+| peak-detector settling to 2 % | 1 ms | 0.39 ms | 0.46 ms (slow_cold) | peak_step |
+| Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.860 to 2.257 | 1.834 (slow_cold), 2.257 (tt) | ac |
+| f0, mean +- 3 sigma of 30 samples | 750 to 1250 Hz | 912 to 1032 Hz | 768.6 to 877.1 Hz (slow_cold), 1073.0 to 1200.8 Hz (fast_hot) | ac |
+| idle env against vcm, mean +- 3 sigma of 30 samples | +-50 mV | -36.1 to +35.8 mV | -36.8 to +36.5 mV (slow_cold) | ac |
+| OTA phase at 1 kHz, divide by 2 and 4 | -1 deg | -0.42 and -0.41 deg | -0.43 and -0.44 deg (slow_cold) | ota_char |
+| least leg V_SD during a full tone | 100 mV | | 162 mV (slow_cold, 10 samples) | headroom |
+| lowest bp and lp during a full tone | 0.12 V | | 0.173 V and 0.196 V (slow_cold, 10 samples) | headroom |
+| OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -35.3 to +33.1 mV | -36.0 mV (slow_cold) | offset |
+| OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -27.7 to +30.1 mV | +30.9 mV (fast_hot) | offset |
 
-Two design targets are missed, although their rows are met. The divide-by-4 OTA offset
-is 35 mV at 3 sigma against a 25 mV target, because the mirror alone gives 24.5 mV
-(doc/failures.rst). The centre frequency moves by -19 % and +22 % over the corners against
-a 15 % target. Gm of the core is 107 nS at tt (`make ratio-sweep`), so C1 and C2 were
-sized at 8.5 pF rather than 12 pF, and the noise is 224 uV rms.
+The two planted faults are caught in the same runs. The diffuser cut to one unit in the
+drawn core (signoff/duiband.toml) gives a Gm deviation of 23.2 to 29.7 % over the three
+corners against the 10 % limit, and a diffuser well tied to the wrong source fails lvs of
+signoff/ota_core.toml.
 
-The burst bench, the longest, takes 32 s at tt and 30 s at slow_cold (`signoff sim`, one
-ngspice thread). The whole sign-off run took 54 s and 77 s of wall time in two runs of
-`.ci/run` on a clean clone with 8 cores, and CI prints it on every run.
+Two design targets are missed, although their rows are met. The divide-by-4 OTA offset is
+36 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
+(doc/failures.rst, entry 5). The centre frequency moves by -15.3 % and +16.9 % over the
+corners against a 15 % target, because the MIM's own corners give -10 and +12.5 % (entry
+6). With no mismatch the offset is 0.92 mV (divide by 4) and 1.31 mV (divide by 2) at tt,
+and at most 1.17 and 1.66 mV at fast_hot (offset bench with `--samples 0`, schematic). The
+systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
-## 4. Open items
+The burst bench, the longest, takes about 32 s at tt (`signoff sim`, one ngspice thread).
+The sign-off run of signoff/duiband.toml, its planted fault included, took 239 s of wall
+time in `make signoff` on four cores, and CI prints this time on every run.
 
-The Verilog-A model and its agreement row, the drawn and extracted OTA core with its
-kind-analog configuration, the planted circuit and layout faults, the crossings and the
-datasheet are not built yet. `signoff/pending` lists them, and CI prints that list.
+## 4. Drawn OTA core
 
-## 5. Commands
+ota_core is drawn by `layout/ota_core.tcl` on the kit's Magic device generators, with
+every unit of the schematic as its own device. The legs and the local diode stand in one
+common-centroid row (dummy, A B A B, diode, diode, B A B A, dummy), each unit a column
+of its 8/16 um device and its 8/4 um top. The two pair-and-diffuser groups sit below in
+two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2. `make layout`
+writes build/layout/ota_core.gds, and `make layout-png` draws the picture below.
 
-One command runs the whole channel's tone bursts at tt and prints the envelope figures,
-and the other runs the measurement tests and the whole sign-off, as CI does.
+![ota_core layout](doc/ota_core_layout.png)
+
+signoff/ota_core.toml signs off the drawn core alone (signoff run at commit a3f23ea,
+verdict PASS): drc, lvs and pex pass, ota_core.area_um2 is 4135.2 um2 (111.3 x 37.2 um),
+the extracted wiring is 565.4 fF, and the gm bench on the extracted core gives 0.45 to
+1.36 % of Gm deviation at tt, slow_cold and fast_hot.
+
+The table compares the extracted core with its schematic in the channel, from
+`signoff sim signoff/duiband.toml ac ota_char --corner C --samples 0`, with and without
+`--schematic`, at commit a29f02b. The well and wiring capacitance on s1 and s2 gives
+phase lead, so Q falls slightly, as expected.
+
+| corner | f0, extracted / schematic | Q, extracted / schematic | change of Q | phase, divide by 2, extracted / schematic | phase, divide by 4, extracted / schematic |
+|---|---|---|---|---|---|
+| tt | 974.17 / 975.10 Hz | 2.0500 / 2.0518 | -0.09 % | -0.416 / -0.439 deg | -0.415 / -0.438 deg |
+| slow_cold | 824.66 / 825.34 Hz | 2.0360 / 2.0375 | -0.07 % | -0.431 / -0.456 deg | -0.435 / -0.456 deg |
+| fast_hot | 1138.90 / 1140.10 Hz | 2.0607 / 2.0624 | -0.08 % | -0.390 / -0.418 deg | -0.388 / -0.417 deg |
+
+## 5. Crossings
+
+`make crossings` (outside CI) runs gm, ota_char, ac with 30 mismatch samples, headroom
+with 10, startup and supply at ten crossings of process, supply, temperature and R and C
+that the CI corners do not cover. Its records, doc/records/crossings.txt (extracted core)
+and doc/records/crossings_schematic.txt (schematic), name the commit they ran on (a29f02b
+for the extracted core and a3f23ea for the schematic, with the same circuit) and every
+figure against its limit. No row is missed. The 3-sigma ends of f0 reach 1219.6 Hz
+(ff_1v98_0c) and 769.9 Hz (ss_1v98_0c) at the crossings, and 1200.8 Hz (fast_hot) and
+768.6 Hz (slow_cold) at the CI corners. C1 and C2 were scaled together from 24.5 to 24.54
+um units by a ratio calculated from the first runs on the extracted core (1223.4 Hz at
+ff_1v98_0c in the crossings record of commit 8654ca9, and 771.0 Hz at slow_cold in
+sign-off), which lowered f0 by 0.3 % and gave both ends the same margin to the limits.
+
+## 6. Open items
+
+The Verilog-A model with its agreement row and its planted fault, and the datasheet, are
+not built yet. `signoff/pending` lists them, and CI prints that list.
+
+## 7. Commands
+
+The first command runs the whole channel's tone bursts at tt and prints the envelope
+figures. The second runs the measurement tests and the whole sign-off, as CI does. The
+third writes the GDS of the drawn core, and the last runs the crossings, which take about
+half an hour on four cores for each view.
 
 ```
 make burst
 make test
+make layout
+make crossings
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, together with ngspice, xschem,
-the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest. `.ci/run` installs the
-Python packages in `build/venv` and then runs `make test`.
+Magic, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest. `.ci/run` installs
+the Python packages in `build/venv` and then runs `make test`.
 
-## 6. Layout of the repository
+## 8. Layout of the repository
 
 | folder | content |
 |---|---|
 | xschem/   | leaf schematics, and the scripts that generate the regular ones |
 | spice/    | hand-written levels above the leaves, and estimated wire loads |
+| layout/   | Magic script of the drawn OTA core, and the script of its picture |
 | benches/  | ngspice testbenches, one for each row group |
 | duiband/  | measurements run after the benches (Python) |
 | tests/    | measurement tests, with synthetic cases in tests/cases |
-| sweeps/   | design sweeps, recorded in doc/records |
+| sweeps/   | design sweeps and the crossings, recorded in doc/records |
 | signoff/  | sign-off configuration, locked limits and the pending list |
-| doc/      | design review and design failures |
+| doc/      | design review, design failures, records and the layout picture |
 
 The symmetric diffuser follows the Krummenacher linearized OTA as described in
 "Design of an operational transconductance amplifier for the implementation of analog
