@@ -188,8 +188,9 @@ drawn ota_core, extracted by Magic, in every OTA of the channel.
      - The supply term of Gm removed (R17). The rows of f0, Q and idle env mismatch run at
        tt, slow_cold and fast_hot with 30 samples. C1 and C2 scaled together by 1.0033 in
        area, the ratio that gives equal margins to the highest and lowest 3-sigma ends
-       over the corners and crossings of the extracted core (1223.4 Hz at ff, 1.98 V,
-       0 C and 771.0 Hz at slow_cold before the change).
+       over the corners and crossings of the extracted core (ac bench, 30 samples,
+       before the change: 1223.4 Hz at ff, 1.98 V, 0 C in the crossings record of commit
+       8654ca9, and 771.0 Hz at slow_cold in sign-off).
      - Rows centre_frequency_mismatch, quality_factor_mismatch and envelope_idle_spread
        at three corners (signoff run at commit a3f23ea, extracted): f0 768.6 Hz at
        slow_cold to 1200.8 Hz at fast_hot. doc/records/crossings.txt: highest end
@@ -225,7 +226,7 @@ drawn ota_core, extracted by Magic, in every OTA of the channel.
      - vss port and substrate tap on ota_core. The routes outside the cell stay as
        estimated loads in spice/wire_ota.spice at the ota_divN level.
      - signoff/ota_core.toml: drc, lvs (32 devices, 7 ports) and pex pass, s1 and s2 carry
-       20.3 and 21.8 fF to vss. Extracted against schematic (`signoff sim`, no mismatch):
+       20.3 and 21.8 fF to vss (extracted). Extracted against schematic (`signoff sim`, no mismatch):
        Q -0.07 to -0.09 %, ota_char phase 0.020 to 0.029 deg of lead at the three
        corners (README, section 4).
    * - R20

@@ -74,8 +74,8 @@ Fix: 30 units in series give 50.2 pA at tt, 44.7 pA at ss and 0 C and 57.1 pA at
 --------------------------------------------
 
 The offset bench gives -35.3 to +33.1 mV at 3 sigma for the divide-by-4 OTA (50 samples
-at tt, extracted core), and -36.0 mV at worst over the three corners, against the 25 mV
-design target. The 50 mV limit of the specification is met.
+at tt, extracted core, signoff run at commit a3f23ea), and -36.0 mV at worst over the
+three corners (slow_cold), against the 25 mV design target. The 50 mV limit of the specification is met.
 
 Cause: the output mirror alone gave 24.5 mV at 3 sigma (a scratch mismatch run of
 mirror_div4 over 24 seeds at tt, before the mirrors were cascoded). Its PMOS turn-around
@@ -88,13 +88,14 @@ envelope_idle_spread row.
 6. Centre frequency spread above its 15 % target
 ------------------------------------------------
 
-The ac bench gives 827.3 Hz at slow_cold and 1142.5 Hz at fast_hot, -15.4 % and +16.9 %
-from the 977.3 Hz at tt (signoff run, extracted core), against a design target of 15 %.
-Before the supply term of Gm was removed (entry 7) it was -19 % and +22 %. The 25 % limit
+The ac bench gives 824.7 Hz at slow_cold and 1138.9 Hz at fast_hot, -15.3 % and +16.9 %
+from the 974.2 Hz at tt (extracted core, signoff run at commit a3f23ea), against a design
+target of 15 %. Before the supply term of Gm was removed (entry 7) it was -19 % and +22 %
+(ac bench, schematic). The 25 % limit
 is met.
 
-Cause: the MIM's own corners move C1 and C2 by -11.1 % and +11.6 %, which alone moves f0
-by +12.5 % and -10 %. Gm of the divide-by-2 OTA adds the rest: 52.2, 55.0 and 56.9 nS at
+Cause: the kit's corner parameters of cap_mim_m3_1 move C1 and C2 by -11.1 % and
++11.6 %, which alone moves f0 by +12.5 % and -10 %. Gm of the divide-by-2 OTA adds the rest: 52.2, 55.0 and 56.9 nS at
 slow_cold, tt and fast_hot (gm bench, schematic).
 
 Fix: none within the OTA. The spread left for mismatch is held by the
@@ -105,8 +106,8 @@ centre_frequency_mismatch row at all three corners and in the crossings record.
 
 At fast_hot the divide-by-2 OTA gave 57.50 nS at 1.62 V and 60.14 nS at 1.98 V (gm bench
 with `--at vdd=1.62,1.98`, schematic), and f0 rose by 4.5 % at ff and 70 C over the same
-range. The f0 mismatch row then missed its limit at fast_hot (3 sigma high end 1264.2 Hz,
-20 samples), where it had not been run.
+range (ac bench, schematic). The f0 mismatch row then missed its limit at fast_hot (ac
+bench, 3 sigma high end 1264.2 Hz of 20 samples, schematic), where it had not been run.
 
 Cause: three devices set a current while their V_DS follows vdd. The same gm bench, with
 one block at a time put back to its earlier form, gave the following supply terms at
@@ -141,8 +142,8 @@ cascoded, because a plain leg's current also moves with s1 and s2 through the in
 8. Systematic offset of 4.6 mV and 5.9 mV
 -----------------------------------------
 
-The means of the offset samples were 6.5 mV (divide by 4) and 4.4 mV (divide by 2), and a
-run with no mismatch (`signoff sim ... offset --samples 0`, tt, schematic) gave 4.64 mV
+The means of the offset samples were 6.5 mV (divide by 4) and 4.4 mV (divide by 2)
+(offset bench, 50 samples at tt, schematic), and a run with no mismatch (`signoff sim ... offset --samples 0`, tt, schematic) gave 4.64 mV
 and 5.85 mV. A symmetric core should give none.
 
 Cause: the mirrors. With only the mirrors put back to their earlier form, the offset
@@ -159,13 +160,14 @@ further.
 9. Twice the mirror area broke the phase row
 --------------------------------------------
 
-The f0 spread from mismatch is 1.7 to 2.1 % sigma (ac bench, 30 samples), and a larger
-unit area was tried to cut it. In the gm bench (30 samples at tt, schematic) the sigma
+The f0 spread from mismatch is 1.7 % sigma on the schematic and 2.1 % on the extracted
+core (ac bench, 30 samples at tt), and a larger unit area was tried to cut it. In the gm bench (30 samples at tt, schematic) the sigma
 of Gm was 1.33 nS, 0.99 nS with four times the NMOS mirror area and 1.15 nS with four
 times the PMOS turn-around area, so the mirrors give about 90 % of the variance. Twice
 the area of both gave 0.97 nS, but the ota_char bench then gave -1.013 deg at slow_cold
-against the -1 deg limit. One and a half times the area of mirror_div2 alone, by legs
-6:3 and nine turn-around units, gave 1.23 nS and -0.70 deg.
+(schematic) against the -1 deg limit. One and a half times the area of mirror_div2 alone,
+by legs 6:3 and nine turn-around units, gave 1.23 nS (gm bench, tt) and -0.70 deg
+(ota_char bench, slow_cold), both on the schematic.
 
 Cause: the mirrors run in weak inversion at a fixed current, so their pole falls in
 proportion to the gate area that sets their matching.
@@ -195,3 +197,15 @@ previous build/layout/ota_core.gds in place and report success.
 Cause: Magic's exit status does not follow its script.
 
 Fix: the layout rule deletes the GDS first and fails unless a new one is written.
+
+12. The crossings script refused every schematic figure
+-------------------------------------------------------
+
+The first schematic run of `make crossings` listed all 140 row figures as "none", and the
+record ended in failure.
+
+Cause: `signoff sim --schematic` writes "met on the schematic" in each row line, and the
+script knew only "met" and "missed".
+
+Fix: the script expects the named view in a schematic run and refuses it in an extracted
+one. tests/test_crossings.py holds both cases.

@@ -6,7 +6,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # ---------------------------------------------------------------- layers shown

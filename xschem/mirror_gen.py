@@ -33,7 +33,7 @@ DIVISIONS = {
 
 NOTES = {
     "nbot": "leg bottom, area for match in 200 kHz pole budget",
-    "ntop": "leg top, 16 times the bottom pair's W/L for low g_out",
+    "ntop": "leg top, 8 times the W/L of its bottom stack, for low g_out",
     "pdio": "turn-around diode, area for offset, 100 kHz pole",
     "pout": "turn-around output, copy of diode",
     "ptop": "turn-around top, 4 times its bottom's W/L, small gate area on pd",

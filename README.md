@@ -32,7 +32,8 @@ sources, two diffusers of five pair units in series (ratio 0.2), each in the n-w
 the pair device that shares its gate. The ratio comes from the sweep in
 `doc/records/ratio_sweep.txt` (`make ratio-sweep`). Every leg and diode unit is a
 self-cascode, the mirrors' turn-around is one too, and every bias tap is cascoded, which
-holds Gm within 0.2 % from 1.62 to 1.98 V (gm bench, schematic).
+holds Gm within 0.2 % from 1.62 to 1.98 V (gm bench at tt, slow_cold and fast_hot,
+schematic).
 
 ## 2. Ports
 
@@ -103,12 +104,13 @@ signoff/ota_core.toml.
 Two design targets are missed, although their rows are met. The divide-by-4 OTA offset is
 36 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
 (doc/failures.rst, entry 5). The centre frequency moves by -15.3 % and +16.9 % over the
-corners against a 15 % target, because the MIM's own corners give -10 and +12.5 % (entry
-6). With no mismatch the offset is 0.92 mV (divide by 4) and 1.31 mV (divide by 2) at tt,
+corners against a 15 % target, because the kit's corners of cap_mim_m3_1 alone give -10
+and +12.5 % (entry 6). With no mismatch the offset is 0.92 mV (divide by 4) and 1.31 mV (divide by 2) at tt,
 and at most 1.17 and 1.66 mV at fast_hot (offset bench with `--samples 0`, schematic). The
 systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
-The burst bench, the longest, takes about 32 s at tt (`signoff sim`, one ngspice thread).
+The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
+extracted core).
 The sign-off run of signoff/duiband.toml, its planted fault included, took 239 s of wall
 time in `make signoff` on four cores, and CI prints this time on every run.
 
@@ -118,7 +120,7 @@ ota_core is drawn by `layout/ota_core.tcl` on the kit's Magic device generators,
 every unit of the schematic as its own device. The legs and the local diode stand in one
 common-centroid row (dummy, A B A B, diode, diode, B A B A, dummy), each unit a column
 of its 8/16 um device and its 8/4 um top. The two pair-and-diffuser groups sit below in
-two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2. `make layout`
+two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2 as drawn. `make layout`
 writes build/layout/ota_core.gds, and `make layout-png` draws the picture below.
 
 ![ota_core layout](doc/ota_core_layout.png)
@@ -146,12 +148,13 @@ with 10, startup and supply at ten crossings of process, supply, temperature and
 that the CI corners do not cover. Its records, doc/records/crossings.txt (extracted core)
 and doc/records/crossings_schematic.txt (schematic), name the commit they ran on (a29f02b
 for the extracted core and a3f23ea for the schematic, with the same circuit) and every
-figure against its limit. No row is missed. The 3-sigma ends of f0 reach 1219.6 Hz
-(ff_1v98_0c) and 769.9 Hz (ss_1v98_0c) at the crossings, and 1200.8 Hz (fast_hot) and
-768.6 Hz (slow_cold) at the CI corners. C1 and C2 were scaled together from 24.5 to 24.54
-um units by a ratio calculated from the first runs on the extracted core (1223.4 Hz at
-ff_1v98_0c in the crossings record of commit 8654ca9, and 771.0 Hz at slow_cold in
-sign-off), which lowered f0 by 0.3 % and gave both ends the same margin to the limits.
+figure against its limit. No row is missed. On the extracted core the 3-sigma ends of f0
+(ac bench, 30 samples) reach 1219.6 Hz at ff_1v98_0c and 769.9 Hz at ss_1v98_0c, and
+1200.8 Hz at fast_hot and 768.6 Hz at slow_cold in sign-off. C1 and C2 were scaled
+together from 24.5 to 24.54 um units, by a ratio calculated from the first runs on the
+extracted core (ac bench, 30 samples: 1223.4 Hz at ff_1v98_0c in the crossings record of
+commit 8654ca9, and 771.0 Hz at slow_cold in sign-off). The change lowered f0 by 0.3 %
+and gave both ends the same margin to the limits.
 
 ## 6. Open items
 
