@@ -12,9 +12,9 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep crossings clean
+.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings clean
 
-all: netlists generated
+all: netlists generated model
 
 netlists: $(NETLISTS)
 
@@ -63,6 +63,17 @@ layout-png: doc/ota_core_layout.png
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/ota_core_png.py
 	$(PYTHON_EXE) layout/ota_core_png.py $< $@
 
+# ---------------------------------------------------------------- channel model
+# OpenVAF compiles each Verilog-A law into an OSDI library for ngspice.
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	openvaf $< -o $@
+
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
@@ -78,7 +89,7 @@ test: netlists generated
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: netlists generated layout
+signoff: netlists generated layout model
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \

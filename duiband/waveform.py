@@ -59,7 +59,8 @@ def read_table(path, columns, min_rows=2):
 
 def check_span(path, scale, start, stop, name="scale"):
     """Fail unless the scale covers start to stop, so a truncated run is caught."""
-    if scale[0] > start * (1 + 1e-9) or scale[-1] < stop * (1 - 1e-9):
+    tolerance = 1e-9 * max(abs(start), abs(stop))
+    if scale[0] > start + tolerance or scale[-1] < stop - tolerance:
         raise MeasurementError(
             f"{path}: {name} runs {scale[0]:g} to {scale[-1]:g}, "
             f"{start:g} to {stop:g} needed (truncated run?)")

@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* peak_tone.sp
+* Peak detector alone on a 5 ms, 1 kHz tone
+* ------------------------------------------------------------------------------
+
+.include ../../spice/peak_detector.spice
+.include ../sources.spice
+
+xbias  iref vss spare_in spare_q spare_fb spare_i itap vbn  bias_tree
+xwbias vss iref vbn                                         wire_bias_tree
+
+* 100 mV peak from 1 ms to 6 ms
+bsig   src  0    v = 0.28 + 0.1 * sin(2 * pi * 1k * (time - 1m)) * (time > 1m)
+rsrc   src  bp   10k
+xpeak  vdd vss itap vbn bp env                              peak_detector
+cenv   env  vss  1p
+
+.save v(env) v(bp)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set noaskquit
+tran 5u 6m 0 10u
+wrdata peak_tone.txt v(env) v(bp)
+.endc
+
+.end
