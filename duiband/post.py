@@ -14,8 +14,8 @@ from duiband import MeasurementError
 from duiband.ac import centre_and_q
 from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
-from duiband.settle import (envelope_response, level, rejection_db, settle_time,
-                            startup_time, step_overshoot)
+from duiband.settle import (attack_time, envelope_response, envelope_ripple, level,
+                            rejection_db, settle_time, startup_time, step_overshoot)
 from duiband.waveform import check_span, read_table
 
 # ---------------------------------------------------------------- bench timing
@@ -30,6 +30,11 @@ GM_SPAN = 0.15
 RAMP_END = 100e-6
 STEP_TIME = 2e-3
 STEP_BAND = 0.02
+
+# envelope of the 1 kHz tone
+RIPPLE_PERIODS = 2
+ATTACK_BAND = 0.1
+ATTACK_HOLD_PERIODS = 2
 
 
 class Figures(list):
@@ -86,7 +91,11 @@ def tone_response(folder, name, frequency, record):
 def post_burst(folder, out):
     time, env, idle, main = tone_response(folder, "1k", 1e3, RELEASE_RECORD)
     out.add("env_1k_mv", 1e3 * main)
-    release = settle_time(time, env, TONE_START + TONE_LENGTH, idle, RELEASE_BAND, hold=5e-3)
+    tone_end = TONE_START + TONE_LENGTH
+    out.add("ripple_1k_mv", 1e3 * envelope_ripple(time, env, tone_end, 1e3, RIPPLE_PERIODS))
+    attack = attack_time(time, env, TONE_START, tone_end, 1e3, idle, ATTACK_BAND, ATTACK_HOLD_PERIODS)
+    out.add("attack_1k_ms", 1e3 * attack)
+    release = settle_time(time, env, tone_end, idle, RELEASE_BAND, hold=5e-3)
     out.add("release_ms", 1e3 * release)
 
     for name, frequency in (("250", 250.0), ("4k", 4e3)):

@@ -53,10 +53,65 @@ def envelope_response(time, envelope, tone_end, frequency, idle):
     start = tone_end - 1.0 / frequency
     if time[0] > start or time[-1] < tone_end:
         raise MeasurementError(f"record does not cover the last period {start:g} to {tone_end:g} s")
-    inside = (time >= start) & (time <= tone_end)
-    edges = np.interp([start, tone_end], time, envelope)
-    crest = max(np.max(np.asarray(envelope)[inside], initial=-np.inf), np.max(edges))
+    _, crest = extremes(time, envelope, start, tone_end)
     return float(crest - idle)
+
+
+def extremes(time, signal, start, stop):
+    """Least and greatest value of a signal over [start, stop], with the
+    values at both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"record does not cover {start:g} to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate([signal[inside], np.interp([start, stop], time, signal)])
+    return float(np.min(values)), float(np.max(values))
+
+
+def envelope_ripple(time, envelope, tone_end, frequency, periods=2, resolution=16):
+    """Peak-to-peak of the envelope over the last `periods` full periods of a
+    tone, in volts."""
+    time = np.asarray(time, dtype=float)
+    period = 1.0 / frequency
+    start = tone_end - periods * period
+    low, high = extremes(time, envelope, start, tone_end)
+
+    # A coarse record can step over the troughs, so it is refused rather than
+    # giving a ripple that is too small.
+    window = time[(time >= start) & (time <= tone_end)]
+    steps = np.diff(np.concatenate([[start], window, [tone_end]]))
+    if np.max(steps) > period / resolution:
+        raise MeasurementError(f"time step of {np.max(steps):g} s in the last periods, "
+                               f"over 1/{resolution} of the {period:g} s period")
+    return high - low
+
+
+def attack_time(time, envelope, tone_start, tone_end, frequency, idle, band=0.1, hold_periods=2):
+    """Time from the start of a tone until the envelope stays within `band` of
+    its final rise, judged up to the end of the tone. The final rise is the
+    envelope response, and the envelope must hold the band for at least
+    `hold_periods` periods before the tone ends."""
+    time = np.asarray(time, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    rise = envelope_response(time, envelope, tone_end, frequency, idle)
+    if rise < FLOOR:
+        raise MeasurementError(f"the envelope rose {1e3 * rise:.3g} mV, under the "
+                               f"{1e3 * FLOOR:g} mV floor, so it has no attack")
+    if time[0] > tone_start:
+        raise MeasurementError(f"record starts at {time[0]:g} s, after the tone at {tone_start:g} s")
+
+    # record cut at the end of the tone, the last value interpolated
+    during = time < tone_end
+    cut_time = np.append(time[during], tone_end)
+    cut_envelope = np.append(envelope[during], np.interp(tone_end, time, envelope))
+
+    try:
+        return settle_time(cut_time, cut_envelope, tone_start, idle + rise, band * rise,
+                           hold=hold_periods / frequency)
+    except MeasurementError as error:
+        raise MeasurementError(f"attack undecided, the record cut at the end of the tone "
+                               f"({tone_end:g} s): {error}")
 
 
 def rejection_db(main, other):

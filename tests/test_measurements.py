@@ -10,8 +10,8 @@ from duiband import MeasurementError
 from duiband.ac import centre_and_q
 from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
-from duiband.settle import (envelope_response, rejection_db, settle_time,
-                            startup_time, step_overshoot)
+from duiband.settle import (attack_time, envelope_response, envelope_ripple, rejection_db,
+                            settle_time, startup_time, step_overshoot)
 
 
 def bandpass(frequency, f0, q):
@@ -167,3 +167,105 @@ def test_rejection_floor(other, expected, bound):
 def test_rejection_both_orders():
     assert rejection_db(0.006, 0.06)[0] == pytest.approx(-20.0, abs=0.01)
     assert rejection_db(0.06, 0.006)[0] == pytest.approx(20.0, abs=0.01)
+
+
+# ---------------------------------------------------------------- ripple and attack
+def rippled_tone(rise=0.06, ripple=0.0, attack=3e-3, idle=0.3, delay=0.0, step=10e-6):
+    """Exponential attack to 90 % of `rise` after `attack`, from `delay` after
+    the tone starts at 1 ms, less a raised-cosine ripple that is zero at every
+    whole period of the 1 kHz tone."""
+    time = np.arange(0, 21e-3 + step / 2, step)
+    elapsed = np.clip(time - 1e-3 - delay, 0, None)
+    env = idle + rise * (1 - np.exp(-elapsed * np.log(10) / attack))
+    env -= ripple * (1 - np.cos(2 * np.pi * 1e3 * np.clip(time - 1e-3, 0, None))) / 2
+    return time, env
+
+
+@pytest.mark.parametrize("ripple", [0.5e-3, 1e-3, 2e-3, 4e-3])
+def test_envelope_ripple_known(ripple):
+    time, env = rippled_tone(ripple=ripple)
+    assert envelope_ripple(time, env, 21e-3, 1e3) == pytest.approx(ripple, abs=2e-6)
+
+
+def test_envelope_ripple_window():
+    time, env = rippled_tone(ripple=1e-3, attack=1e-3)
+    assert envelope_ripple(time, env, 21e-3, 1e3) == pytest.approx(1e-3, abs=2e-6)
+
+    # the last two periods of a tone cut at 3 ms hold the whole attack
+    assert envelope_ripple(time, env, 3e-3, 1e3) > 0.05
+
+    # a deeper trough one period before the last is seen by two periods only
+    env[(time > 19.4e-3) & (time < 19.6e-3)] -= 2e-3
+    assert envelope_ripple(time, env, 21e-3, 1e3) == pytest.approx(3e-3, abs=2e-6)
+    assert envelope_ripple(time, env, 21e-3, 1e3, periods=1) == pytest.approx(1e-3, abs=2e-6)
+
+
+def test_envelope_ripple_coarse_record_fails():
+    time, env = rippled_tone(ripple=1e-3, step=100e-6)
+    with pytest.raises(MeasurementError, match="time step"):
+        envelope_ripple(time, env, 21e-3, 1e3)
+
+
+def test_envelope_ripple_truncated_fails():
+    time, env = rippled_tone(ripple=1e-3)
+    cut = time <= 20.5e-3
+    with pytest.raises(MeasurementError, match="does not cover"):
+        envelope_ripple(time[cut], env[cut], 21e-3, 1e3)
+
+
+@pytest.mark.parametrize("attack", [1e-3, 2e-3, 4e-3, 8e-3])
+def test_attack_time_known(attack):
+    # the band is 10 % of the crest at the end of the tone, which a slow
+    # attack has not quite reached
+    time, env = rippled_tone(attack=attack)
+    tau = attack / np.log(10)
+    final = 1 - np.exp(-20e-3 / tau)
+    expected = -tau * np.log(1 - 0.9 * final)
+    assert attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3) == pytest.approx(expected, rel=0.002)
+
+
+def test_attack_time_with_ripple():
+    # 1.5 mV of ripple is zero at 3 ms, where the attack crosses into the band
+    time, env = rippled_tone(rise=0.062, ripple=1.5e-3)
+    assert attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3) == pytest.approx(3e-3, abs=10e-6)
+
+
+def test_attack_time_against_own_idle():
+    time, env = rippled_tone(idle=0.25, attack=2e-3)
+    assert attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.25) == pytest.approx(2e-3, rel=0.005)
+
+
+def test_attack_time_last_exit_counts():
+    time, env = rippled_tone(attack=2e-3)
+    env[(time > 10e-3) & (time < 10.5e-3)] -= 0.02
+    assert attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3) == pytest.approx(9.5e-3, abs=20e-6)
+
+
+def test_attack_time_falling_envelope_fails():
+    time, env = rippled_tone(rise=-0.06, idle=0.3)
+    with pytest.raises(MeasurementError, match="no attack"):
+        attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3)
+
+
+def test_attack_time_ripple_over_band_fails():
+    time, env = rippled_tone(rise=0.06, ripple=8e-3)
+    with pytest.raises(MeasurementError, match="attack undecided"):
+        attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3)
+
+
+@pytest.mark.parametrize("delay, expected", [(17.5e-3, 17.7e-3), (18e-3, None)])
+def test_attack_time_hold_before_tone_end(delay, expected):
+    # settling 2.3 ms before the end of the tone passes, 1.8 ms does not
+    time, env = rippled_tone(attack=0.2e-3, delay=delay)
+    if expected is None:
+        with pytest.raises(MeasurementError, match="before the end of the record"):
+            attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3)
+    else:
+        assert attack_time(time, env, 1e-3, 21e-3, 1e3, idle=0.3) == pytest.approx(expected, abs=10e-6)
+
+
+def test_attack_time_truncated_fails():
+    time, env = rippled_tone()
+    cut = time <= 20.5e-3
+    with pytest.raises(MeasurementError, match="does not cover"):
+        attack_time(time[cut], env[cut], 1e-3, 21e-3, 1e3, idle=0.3)

@@ -70,6 +70,15 @@ def test_burst_known(capsys):
     assert "lower bound" not in out
 
 
+def test_burst_ripple_and_attack_known(capsys):
+    figures, _ = passes(capsys, "burst", "burst_attack_3ms")
+    assert figures["env_1k_mv"] == pytest.approx(62.0, abs=0.01)
+    assert figures["ripple_1k_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["attack_1k_ms"] == pytest.approx(3.0, abs=0.02)
+    # linear release at 5 V/s from 62 mV to 5 mV over idle
+    assert figures["release_ms"] == pytest.approx(11.4, abs=0.05)
+
+
 def test_burst_floor_zero_and_negative(capsys):
     figures, out = passes(capsys, "burst", "burst_floor")
     assert figures["env_4k_mv"] < 0
@@ -111,6 +120,7 @@ def test_peak_step_known(capsys):
     ("hd3", "hd3_truncated", "does not cover"),
     ("burst", "burst_truncated", "truncated run"),
     ("burst", "burst_held", "by the end of the record"),
+    ("burst", "burst_falling", "no attack"),
     ("ringdown", "ringdown_unsettled", "by the end of the record"),
     ("startup", "startup_garbled", "not a number"),
 ])

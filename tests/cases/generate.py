@@ -83,6 +83,23 @@ def envelope(time, idle, rise, frequency, tone_start=1e-3, tone_end=21e-3, tau=4
     return env
 
 
+def rippled_envelope(time, idle, rise, ripple, attack, frequency=1e3, tone_start=1e-3,
+                     tone_end=21e-3, leak=5.0):
+    """Idle, then an exponential attack that reaches 90 % of `rise` after
+    `attack`, less a raised-cosine ripple of `ripple` peak-to-peak that is zero
+    at every whole period of the tone, then a linear release."""
+    tau = attack / np.log(10)
+    env = np.full_like(time, idle)
+    on = (time >= tone_start) & (time <= tone_end)
+    elapsed = time[on] - tone_start
+    env[on] = (idle + rise * (1 - np.exp(-elapsed / tau))
+               - ripple * (1 - np.cos(2 * np.pi * frequency * elapsed)) / 2)
+    after = time > tone_end
+    top = idle + rise * (1 - np.exp(-(tone_end - tone_start) / tau))
+    env[after] = np.maximum(idle, top - leak * (time[after] - tone_end))
+    return env
+
+
 def burst_cases():
     long_time = np.linspace(0, 61e-3, 3051)
     short_time = np.linspace(0, 21e-3, 1051)
@@ -115,6 +132,22 @@ def burst_cases():
                                                "v(env)": envelope(short_time, idle, 0.005, 250.0)})
     write("burst_truncated", "burst_4k.txt", {"time": short_time,
                                               "v(env)": envelope(short_time, idle, 0.003, 4e3)})
+
+    # A 62 mV rise with 1.5 mV of ripple and a 3 ms attack. The ripple is small
+    # enough that env stays in the 10 % band once the attack has crossed into it.
+    attack = rippled_envelope(long_time, idle, 0.062, 0.0015, 3e-3)
+    write("burst_attack_3ms", "burst_1k.txt", {"time": long_time, "v(env)": attack})
+    write("burst_attack_3ms", "burst_250.txt", {"time": short_time,
+                                                "v(env)": envelope(short_time, idle, 0.005, 250.0)})
+    write("burst_attack_3ms", "burst_4k.txt", {"time": short_time,
+                                               "v(env)": envelope(short_time, idle, 0.003, 4e3)})
+
+    # the same envelope mirrored about idle, so it falls during the tone
+    write("burst_falling", "burst_1k.txt", {"time": long_time, "v(env)": 2 * idle - attack})
+    write("burst_falling", "burst_250.txt", {"time": short_time,
+                                             "v(env)": envelope(short_time, idle, 0.005, 250.0)})
+    write("burst_falling", "burst_4k.txt", {"time": short_time,
+                                            "v(env)": envelope(short_time, idle, 0.003, 4e3)})
 
     # no release: the leak is missing, so env holds its crest to the end
     write("burst_held", "burst_1k.txt", {"time": long_time,
