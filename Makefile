@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep crossings clean
+.PHONY: all netlists generated layout layout-png test signoff burst ratio-sweep crossings plots clean
 
 all: netlists generated
 
@@ -72,6 +72,28 @@ ratio-sweep: build/xschem/ota_core.spice
 crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
+
+# ---------------------------------------------------------------- datasheet plots
+# Every signoff sim empties its own run folder first, so each run is copied
+# into build/plots with its commit before the next one starts.
+PLOT_RUNS := ac/tt ac/slow_cold ac/fast_hot gm/tt gm/slow_cold gm/fast_hot burst/tt
+VENV      := build/venv
+
+plots: netlists generated layout $(VENV)/installed
+	@for run in $(PLOT_RUNS); do \
+	  bench=$${run%/*}; corner=$${run#*/}; \
+	  dirty=$$(git status --porcelain); \
+	  stamp="$$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}"; \
+	  signoff sim signoff/duiband.toml $$bench --corner $$corner -j 2 || exit 1; \
+	  rm -rf build/plots/$$run && mkdir -p build/plots/$$run || exit 1; \
+	  cp -r build/signoff/duiband.sim.$$bench/spec/$$bench/$$corner/. build/plots/$$run/ || exit 1; \
+	  echo "$$stamp" > build/plots/$$run/commit; \
+	done
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py build/plots doc
+
+$(VENV)/installed:
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install matplotlib numpy
+	@touch $@
 
 # ---------------------------------------------------------------- tests and sign-off
 test: netlists generated
