@@ -38,7 +38,7 @@ MODEL_TABLE = "channel_model_ac.txt"
 def run_folder(root, bench, corner):
     folder = Path(root) / bench / corner
     if not folder.is_dir():
-        raise MeasurementError(f"{folder}: no run folder (make plots runs {bench} at {corner})")
+        raise MeasurementError(f"{folder}: no run folder of {bench} at {corner}")
     return folder
 
 
