@@ -249,7 +249,72 @@ drawn ota_core, extracted by Magic, in every OTA of the channel.
        diffuser_single_unit caught by gm_flatness, 23.2 to 29.7 % over the three
        corners. The well fault of signoff/ota_core.toml is caught by lvs.
 
-4. Observations from block runs
+4. Review of the model and the datasheet plan
+---------------------------------------------
+
+The plan of the channel model and the datasheet was reviewed by reading and hand
+calculation on the sign-off data of the extracted channel, and by a scratch run of the
+burst deck with a 250 mV tone at tt. Results below are from `signoff run
+signoff/duiband.toml` at commit 12173b5 (extracted core) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R22
+     - high
+     - The OTA law had no output limit. In each negative half of a 100 mV tone the model's
+       rect would head for about -60 V where the transistors stop near 0 V, and the crest
+       of rect would fall short by 8.7 % at 1 kHz and 51 % at 4 kHz. A forward-only
+       rectifier and a leak taken from the stack alone made the release 19 % long at
+       fast_hot.
+     - The OTA's source and sink halves each fall to zero at their rail, as 1 - exp(-x/V),
+       with V fitted from the held-output sweep from 0 V to vdd (23 to 33 mV). The
+       rectifier is a weak-inversion law with a forward and a reverse term. The leak is
+       the total discharge of env with rect at vss over 0 to 0.75 V, less the
+       rectifier's own reverse current.
+     - model bench, peak detector alone on a 5 ms, 1 kHz tone: env_err_pct 0.17, 0.20 and
+       0.12 % at tt, slow_cold and fast_hot (row at most 10 %). The release and the
+       250 mV tone are compared with transistor runs in doc/records/envelope_amplitude.txt.
+   * - R23
+     - high
+     - A tanh fit over +-150 mV is ill-posed, because Gm there is flat or rises with the
+       input, so the fit runs to its bound and puts the plateau eight times too high.
+     - Gm0 is the slope at zero. The law imax tanh(p(v)/imax), p odd to the fifth power,
+       is fitted in the atanh domain over +-0.6 V, and imax is the measured plateau,
+       which must have flattened to within 5 % over the last 100 mV. A fit at a bound, a
+       p that is not monotonic or a residual over 2 % rms or 4 % peak of imax is refused.
+     - tests/test_fit.py: compressive and expansive curves recovered within 1 %, a
+       swapped sign, a short sweep and a missing plateau refused. Model bench: the
+       plateau of ota_div1 is 39.9, 35.4 and 45.4 nA at tt, slow_cold and fast_hot, and
+       the law's residual is at most 1.42 % rms (slow_cold).
+   * - R24
+     - medium
+     - Counting units of one size misses C2's 14.02 um trim unit and moves f0 by -4.3 or
+       +2.3 %, and the planned load estimate was twice the data.
+     - Each distinct cap_mim_m3_1 size is simulated at the corner and counted by its
+       instances in the netlist (duiband/netlist.py), and each OTA's C_in and C_out come
+       from its admittance at 1 kHz. The bench prints the node capacitances beside
+       Gm / (2 pi f0) of the transistor run.
+     - model bench: f0_err_pct 0.79, 0.71 and 0.81 % at tt, slow_cold and fast_hot (row at
+       most 5 %). The geometric mean of the node capacitances is 9.07 pF against 8.98 pF
+       from Gm / (2 pi f0) at tt, so the model's f0 is about 0.8 % low at every corner.
+   * - R25
+     - medium
+     - The leak is a constant current, so the release grows with the envelope, and at the
+       250 mV overload bp swings outside the +-0.12 V window of the port table. Neither
+       is a row, and a classifier must know both.
+     - The port table gives bp's overload swing, and the datasheet gives the release
+       against amplitude from the model record, with a transistor point at 250 mV.
+     - doc/records/envelope_amplitude.txt (make model-records); doc/datasheet.rst,
+       sections 2 and 9.
+
+5. Observations from block runs
 -------------------------------
 
 The block sizing runs (scratch benches at tt, ss and ff, outside CI) left the following
