@@ -9,10 +9,10 @@ whose sources are joined by two triode PMOS diffusers, with its output current d
 series-parallel NMOS unit mirrors.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets every
-row of the locked limits but the model's at every corner, over mismatch and at the
-crossings, with the OTA core drawn and extracted in every OTA. It is not signed off,
-because the model is not built, and the open items are listed in `signoff/pending` and
-in section 6.
+row of the locked limits at every corner, over mismatch and at the crossings, with the OTA
+core drawn and extracted in every OTA, and its Verilog-A model agrees with the
+transistors within 0.81 % in f0. The datasheet is doc/datasheet.rst, and section 6 gives
+the verdict of each configuration.
 
 ## 1. Block diagram
 
@@ -56,9 +56,9 @@ classifier must store env at idle as its reference rather than compare env with 
 ## 3. Results
 
 Every figure below comes from the run `signoff run signoff/duiband.toml` of commit
-a3f23ea (`make test`), with the drawn ota_core extracted by Magic in every OTA and the
-other leaves as xschem netlists with junction areas and estimated wire loads. No figure
-comes from the model yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
+12173b5, with the drawn ota_core extracted by Magic in every OTA and the other leaves as
+xschem netlists with junction areas and estimated wire loads. Figures of the model bench
+compare the Verilog-A model with those transistors at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
 high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
 
 The rows of the specification are held as follows.
@@ -77,7 +77,7 @@ The rows of the specification are held as follows.
 | rejection at 4 kHz | 10 dB | 21.1 dB | 18.0 dB (fast_hot) | burst |
 | ring-down after overload | 10 ms | 3.55 ms | 3.78 ms (slow_cold) | ringdown |
 | bias start-up | 2 ms | 0.145 ms | 0.171 ms (slow_cold) | startup |
-| model against transistors | 5 % | not built | | model |
+| model f0 against transistors | 5 % | 0.79 % | 0.81 % (fast_hot) | model |
 
 The project adds the following rows of its own. The mismatch rows run at all three
 corners, with fixed seeds.
@@ -85,6 +85,12 @@ corners, with fixed seeds.
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
 | envelope release after the 1 kHz burst | 30 ms | 18.1 ms | 18.1 ms (tt) | burst |
+| envelope ripple, last two periods of the 1 kHz burst | 10 mV | 4.93 mV | 5.93 mV (fast_hot) | burst |
+| envelope attack to within 10 % of the rise | 5 ms | 2.96 ms | 2.96 ms (tt) | burst |
+| model Q against transistors | 5 % | 1.73 % | 2.06 % (fast_hot) | model |
+| model envelope rise against transistors, peak detector alone | 10 % | 0.17 % | 0.20 % (slow_cold) | model |
+| model's own f0 | 750 to 1250 Hz | 966.5 Hz | 818.8 Hz (slow_cold), 1129.6 Hz (fast_hot) | model |
+| model's own Q | 1.6 to 2.4 | 2.015 | 2.006 (slow_cold), 2.018 (fast_hot) | model |
 | peak-detector step overshoot | 10 % | below 0.0001 % | below 0.0001 % (slow_cold) | peak_step |
 | peak-detector settling to 2 % | 1 ms | 0.39 ms | 0.46 ms (slow_cold) | peak_step |
 | Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.860 to 2.257 | 1.834 (slow_cold), 2.257 (tt) | ac |
@@ -96,10 +102,12 @@ corners, with fixed seeds.
 | OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -35.3 to +33.1 mV | -36.0 mV (slow_cold) | offset |
 | OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -27.7 to +30.1 mV | +30.9 mV (fast_hot) | offset |
 
-The two planted faults are caught in the same runs. The diffuser cut to one unit in the
+The three planted faults are caught in the same runs. The diffuser cut to one unit in the
 drawn core (signoff/duiband.toml) gives a Gm deviation of 23.2 to 29.7 % over the three
-corners against the 10 % limit, and a diffuser well tied to the wrong source fails lvs of
-signoff/ota_core.toml.
+corners against the 10 % limit. The mirror generator with the series depth and top count
+of its output legs swapped (signoff/duiband.toml) raises the Q of both views together, so
+the model still agrees with the transistors, but the model's own Q is 2.919 to 2.934
+against 2.4. A diffuser well tied to the wrong source fails lvs of signoff/ota_core.toml.
 
 Two design targets are missed, although their rows are met. The divide-by-4 OTA offset is
 36 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
@@ -156,42 +164,81 @@ extracted core (ac bench, 30 samples: 1223.4 Hz at ff_1v98_0c in the crossings r
 commit 8654ca9, and 771.0 Hz at slow_cold in sign-off). The change lowered f0 by 0.3 %
 and gave both ends the same margin to the limits.
 
-## 6. Open items
+## 6. Channel model
 
-The Verilog-A model with its agreement row and its planted fault, and the datasheet, are
-not built yet. `signoff/pending` lists them, and CI prints that list.
+The Verilog-A model (`model/ota.va`, `model/rectifier.va`, `model/leak.va`, compiled by
+OpenVAF with `make model`) is the channel's behavioural view for system work and for
+records too long for CI. `model/duiband_model.spice` wires the model's OTAs, node
+capacitors, rectifier, hold capacitor and leak as `spice/` wires the transistors.
 
-## 7. Commands
+| block | law | fitted from (block runs at the corner) |
+|---|---|---|
+| OTA, divide by 1, 2 and 4 | imax tanh(p(vd) / imax), p odd to the fifth power with slope Gm0 at zero, one pole, g_out, C_in and C_out, each output half cut off as 1 - exp(-x/V) at its rail | +-0.6 V input ramp, output ramp from 0 V to vdd, five-point g_out sweep, AC at 1 kHz |
+| node capacitors | ideal C | every cap_mim_m3_1 size simulated and counted by its instances, wire loads of the netlist |
+| rectifier | weak-inversion NMOS, forward minus reverse term | DC sweeps of peak_hold's rectifier at four env levels |
+| hold and leak | ideal C, il tanh(v / vl) + gl v | peak_hold with rect at vss, env from 0 to 0.75 V |
+
+The command bench `model` (`duiband/model_bench.py`) runs these block decks through the
+corner's header and netlist, so the extracted core is in them, fits the parameters, and
+simulates the model channel and the transistor channel with the same AC deck, and the
+peak detector alone on a 5 ms, 1 kHz tone in both views. A fit at its bound or over its
+stated residual fails the bench. The table gives its figures in the run of commit
+12173b5.
+
+| corner | f0, transistors / model | Q, transistors / model | env rise, transistors / model | C at bp and lp, model | Gm / (2 pi f0), transistors |
+|---|---|---|---|---|---|
+| tt | 974.2 / 966.5 Hz | 2.050 / 2.015 | 94.86 / 95.02 mV | 9.037 and 9.106 pF | 8.980 pF |
+| slow_cold | 824.7 / 818.8 Hz | 2.036 / 2.006 | 94.32 / 94.52 mV | 10.109 and 10.219 pF | 10.069 pF |
+| fast_hot | 1138.9 / 1129.6 Hz | 2.061 / 2.018 | 95.10 / 95.21 mV | 8.024 and 8.055 pF | 7.954 pF |
+
+The model's node capacitance is about 1 % above what the transistors' f0 implies, so its
+f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.5 to 2.1 % low.
+
+`make model-records` runs the model over tone frequency and amplitude, and
+doc/records/envelope_frequency.txt and envelope_amplitude.txt keep the results beside
+transistor runs at tt. `make plots` draws the datasheet's figures.
+
+## 7. Sign-off status
+
+SIGNOFF_STATUS_TEXT
+
+## 8. Commands
 
 The first command runs the whole channel's tone bursts at tt and prints the envelope
 figures. The second runs the measurement tests and the whole sign-off, as CI does. The
-third writes the GDS of the drawn core, and the last runs the crossings, which take about
-half an hour on four cores for each view.
+next two write the GDS of the drawn core and compile the model. The last three run
+outside CI: the crossings take about half an hour on four cores for each view, the model
+records a few minutes, and the plots, which install matplotlib in `build/venv`, about
+five minutes.
 
 ```
 make burst
 make test
 make layout
+make model
 make crossings
+make model-records
+make plots
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, together with ngspice, xschem,
-Magic, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest. `.ci/run` installs
+Magic, OpenVAF, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest. `.ci/run` installs
 the Python packages in `build/venv` and then runs `make test`.
 
-## 8. Layout of the repository
+## 9. Layout of the repository
 
 | folder | content |
 |---|---|
 | xschem/   | leaf schematics, and the scripts that generate the regular ones |
 | spice/    | hand-written levels above the leaves, and estimated wire loads |
 | layout/   | Magic script of the drawn OTA core, and the script of its picture |
-| benches/  | ngspice testbenches, one for each row group |
-| duiband/  | measurements run after the benches (Python) |
+| model/    | Verilog-A laws of the channel model and its netlist |
+| benches/  | ngspice testbenches, one for each row group, and the model bench's block decks in benches/model |
+| duiband/  | measurements run after the benches, the model fits and the model bench (Python) |
 | tests/    | measurement tests, with synthetic cases in tests/cases |
 | sweeps/   | design sweeps and the crossings, recorded in doc/records |
 | signoff/  | sign-off configuration, locked limits and the pending list |
-| doc/      | design review, design failures, records and the layout picture |
+| doc/      | datasheet, design review, design failures, records, plots and the layout picture, with doc/plots.py |
 
 The symmetric diffuser follows the Krummenacher linearized OTA as described in
 "Design of an operational transconductance amplifier for the implementation of analog
