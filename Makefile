@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings plots clean
+.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings model-records plots clean
 
 all: netlists generated model
 
@@ -83,6 +83,11 @@ ratio-sweep: build/xschem/ota_core.spice
 crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
+
+# envelope against tone frequency and amplitude on the model, outside CI,
+# with transistor runs at tt to compare
+model-records: netlists generated layout model
+	$(PYTHON) sweeps/model_records.py
 
 # ---------------------------------------------------------------- datasheet plots
 # Every signoff sim empties its own run folder first, so each run is copied
