@@ -92,10 +92,15 @@ model-records: netlists generated layout model
 # ---------------------------------------------------------------- datasheet plots
 # Every signoff sim empties its own run folder first, so each run is copied
 # into build/plots with its commit before the next one starts.
-PLOT_RUNS := ac/tt ac/slow_cold ac/fast_hot gm/tt gm/slow_cold gm/fast_hot burst/tt
+PLOT_RUNS := ac/tt ac/slow_cold ac/fast_hot gm/tt gm/slow_cold gm/fast_hot burst/tt \
+             model/tt model/slow_cold model/fast_hot
 VENV      := build/venv
 
-plots: netlists generated layout $(VENV)/installed
+# The envelope plot reads the tables that sweeps/model_records.py leaves in
+# build/records, so they are looked for before the runs start.
+plots: netlists generated layout model $(VENV)/installed
+	@test -s build/records/envelope_frequency.txt || \
+	  { echo "error: no build/records/envelope_frequency.txt, written by sweeps/model_records.py"; exit 1; }
 	@for run in $(PLOT_RUNS); do \
 	  bench=$${run%/*}; corner=$${run#*/}; \
 	  dirty=$$(git status --porcelain); \
@@ -105,7 +110,7 @@ plots: netlists generated layout $(VENV)/installed
 	  cp -r build/signoff/duiband.sim.$$bench/spec/$$bench/$$corner/. build/plots/$$run/ || exit 1; \
 	  echo "$$stamp" > build/plots/$$run/commit; \
 	done
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py build/plots doc
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py build/plots build/records doc
 
 $(VENV)/installed:
 	python3 -m venv $(VENV) && $(VENV)/bin/pip install matplotlib numpy

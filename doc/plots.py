@@ -6,6 +6,7 @@
 
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -28,10 +29,15 @@ SIZE    = (5.6, 3.4)
 DPI     = 100
 F0_LOW  = 750.0
 F0_HIGH = 1250.0
+TITLE_WIDTH = 90
 
-# a model run folder holds this table, written by the model bench
+# the model bench leaves the model channel's AC in this sub-folder
 MODEL_BENCH = "model"
-MODEL_TABLE = "channel_model_ac.txt"
+MODEL_TABLE = "channel_model/ac.txt"
+
+# tables that sweeps/model_records.py leaves beside its records
+ENVELOPE_TABLE = "envelope_frequency.txt"
+TRANSISTOR_TABLE = "envelope_transistors.txt"
 
 
 # ---------------------------------------------------------------- run folders
@@ -75,18 +81,10 @@ def report(png, folders, commit):
         print(f"  {folder}")
 
 
-def model_folders(root):
-    """Model run folders by corner, or None when no model run was copied."""
-    if not (Path(root) / MODEL_BENCH).is_dir():
-        return None
-    return {corner: run_folder(root, MODEL_BENCH, corner) for corner in CORNERS}
-
-
 def finish(figure, png, title, commit):
-    figure.suptitle(title, fontsize=9)
-    figure.text(0.99, 0.01, f"run of commit {commit}", fontsize=7, ha="right", va="bottom",
-                color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    lines = textwrap.wrap(title, TITLE_WIDTH) + [f"run of commit {commit}"]
+    figure.suptitle("\n".join(lines), fontsize=8)
+    figure.tight_layout()
     figure.savefig(png, dpi=DPI)
     plt.close(figure)
 
@@ -100,10 +98,10 @@ def bandpass_table(path):
     return frequency, 20 * np.log10(magnitude)
 
 
-def plot_bandpass(runs, png, models=None):
-    """|bp| at each corner, with the model's curve over it when model runs are given."""
+def plot_bandpass(runs, models, png):
+    """|bp| at each corner on transistors, with the model's curve over it."""
     views = {core_view(folder) for folder in runs.values()}
-    folders = list(runs.values()) + (list(models.values()) if models else [])
+    folders = list(runs.values()) + list(models.values())
     commit = one_commit(folders)
 
     figure, axes = plt.subplots(figsize=SIZE)
@@ -112,11 +110,10 @@ def plot_bandpass(runs, png, models=None):
     for corner, folder in runs.items():
         frequency, gain = bandpass_table(folder / "ac.txt")
         axes.semilogx(frequency, gain, label=corner, **STYLE[corner])
-    if models:
-        for corner, folder in models.items():
-            frequency, gain = bandpass_table(folder / MODEL_TABLE)
-            axes.semilogx(frequency, gain, color=STYLE[corner]["color"], linestyle=":",
-                          linewidth=2, label=f"{corner}, model")
+    for corner, folder in models.items():
+        frequency, gain = bandpass_table(folder / MODEL_TABLE)
+        axes.semilogx(frequency, gain, color=STYLE[corner]["color"], linestyle=":",
+                      linewidth=2, label=f"{corner}, model")
 
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|bp / vin| (dB)")
@@ -124,8 +121,8 @@ def plot_bandpass(runs, png, models=None):
     axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
     axes.legend(fontsize=7, loc="lower center")
 
-    view = " and ".join(sorted(views)) + (" with the model" if models else "")
-    title = f"ac bench, bandpass at bp, {', '.join(runs)}, {view}"
+    title = (f"ac bench ({' and '.join(sorted(views))}) and model bench (model), "
+             f"bandpass at bp, {', '.join(runs)}")
     finish(figure, png, title, commit)
     report(png, folders, commit)
 
@@ -185,19 +182,53 @@ def plot_burst(folder, corner, png):
     report(png, [folder], commit)
 
 
+# ---------------------------------------------------------------- envelope against frequency
+def plot_envelope_frequency(records, png):
+    """Model rise against tone frequency at each corner, with the transistor
+    points of the burst bench at tt, from the model records' own tables."""
+    commit = run_commit(records)
+    path = records / ENVELOPE_TABLE
+    frequency, *rises = read_table(path, ["frequency"] + [f"rise_{corner}" for corner in CORNERS])
+    check_span(path, frequency, 100.0, 10e3, "frequency")
+    points, point_rises = read_table(records / TRANSISTOR_TABLE, ["frequency", "rise_tt"], min_rows=3)
+    if np.any(np.concatenate(rises + [point_rises]) <= 0):
+        raise MeasurementError(f"{records}: a rise is not positive, no log value")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, rise in zip(CORNERS, rises):
+        axes.loglog(frequency, 1e3 * rise, label=f"{corner}, model", **STYLE[corner])
+    axes.loglog(points, 1e3 * point_rises, linestyle="none", marker="o", markersize=5,
+                markerfacecolor="none", color="tab:green", markeredgewidth=1.4,
+                label="tt, transistors")
+
+    axes.set_xlabel("tone frequency (Hz)")
+    axes.set_ylabel("env rise (mV)")
+    axes.set_xlim(100, 10e3)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, loc="lower left")
+
+    title = (f"model records (burst_tone_model.sp), env rise for 100 mV tones, {', '.join(CORNERS)}, "
+             "model, with burst bench points at tt (extracted core)")
+    finish(figure, png, title, commit)
+    report(png, [records], commit)
+
+
 # ---------------------------------------------------------------- main
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plots.py RUNS OUTPUT (RUNS holds BENCH/CORNER run folders)", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: plots.py RUNS RECORDS OUTPUT (RUNS holds BENCH/CORNER run folders, "
+              "RECORDS the tables of the model records)", file=sys.stderr)
         return 2
-    root, output = Path(argv[0]), Path(argv[1])
+    root, records, output = Path(argv[0]), Path(argv[1]), Path(argv[2])
 
     try:
         plot_bandpass({corner: run_folder(root, "ac", corner) for corner in CORNERS},
-                      output / "bandpass.png", model_folders(root))
+                      {corner: run_folder(root, MODEL_BENCH, corner) for corner in CORNERS},
+                      output / "bandpass.png")
         plot_gm({corner: run_folder(root, "gm", corner) for corner in CORNERS},
                 output / "gm.png")
         plot_burst(run_folder(root, "burst", "tt"), "tt", output / "burst.png")
+        plot_envelope_frequency(records, output / "envelope_frequency.png")
     except MeasurementError as error:
         print(f"error: plots: {error}", file=sys.stderr)
         return 1
