@@ -12,7 +12,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings plots clean
+.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings model-records plots clean
 
 all: netlists generated model
 
@@ -84,13 +84,23 @@ crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
 
+# envelope against tone frequency and amplitude on the model, outside CI,
+# with transistor runs at tt to compare
+model-records: netlists generated layout model
+	$(PYTHON) sweeps/model_records.py
+
 # ---------------------------------------------------------------- datasheet plots
 # Every signoff sim empties its own run folder first, so each run is copied
 # into build/plots with its commit before the next one starts.
-PLOT_RUNS := ac/tt ac/slow_cold ac/fast_hot gm/tt gm/slow_cold gm/fast_hot burst/tt
+PLOT_RUNS := ac/tt ac/slow_cold ac/fast_hot gm/tt gm/slow_cold gm/fast_hot burst/tt \
+             model/tt model/slow_cold model/fast_hot
 VENV      := build/venv
 
-plots: netlists generated layout $(VENV)/installed
+# The envelope plot reads the tables that sweeps/model_records.py leaves in
+# build/records, so they are looked for before the runs start.
+plots: netlists generated layout model $(VENV)/installed
+	@test -s build/records/envelope_frequency.txt || \
+	  { echo "error: no build/records/envelope_frequency.txt, written by sweeps/model_records.py"; exit 1; }
 	@for run in $(PLOT_RUNS); do \
 	  bench=$${run%/*}; corner=$${run#*/}; \
 	  dirty=$$(git status --porcelain); \
@@ -100,7 +110,7 @@ plots: netlists generated layout $(VENV)/installed
 	  cp -r build/signoff/duiband.sim.$$bench/spec/$$bench/$$corner/. build/plots/$$run/ || exit 1; \
 	  echo "$$stamp" > build/plots/$$run/commit; \
 	done
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py build/plots doc
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python doc/plots.py build/plots build/records doc
 
 $(VENV)/installed:
 	python3 -m venv $(VENV) && $(VENV)/bin/pip install matplotlib numpy
