@@ -262,3 +262,22 @@ Cause: duiband.waveform.check_span scaled the start by (1 + 1e-9), which moves a
 start the wrong way.
 
 Fix: the tolerance is an absolute one, taken from the larger end of the span.
+
+17. The model's ripple and attack are off by more than 10 %
+-----------------------------------------------------------
+
+At tt the model gives 4.26 mV of ripple and 2.28 ms of attack for the 1 kHz, 100 mV
+burst, against 4.93 mV and 2.96 ms on transistors (doc/records/envelope_amplitude.txt,
+commit 0fc072f). Its rise, release, rejection and overload figures agree within 6.5 %.
+
+Cause, as far as the waveforms show: after each crest, env on transistors falls at
+10.8 V/s for about 0.3 ms and then at 6.0 V/s, while the model falls at 4.1 to 4.7 V/s,
+the leak alone over the hold capacitance (burst_1k.txt of both views, 19 to 21 ms). The
+extra loss comes as the peak OTA swings its output to vss, so it is most likely charge
+coupled from the OTA's input pair onto env, which the model's fixed C_in to vss cannot
+carry. This was not checked further. The attack moves in steps of one period, because
+it ends where a trough of env last dips under its band, so the smaller ripple of the
+model ends it one period early.
+
+Fix: none in the model. The datasheet takes the transistor figures of ripple and attack,
+and the burst bench holds both at every corner.
