@@ -1,0 +1,578 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst
+.. Datasheet of the duiband channel
+.. ------------------------------------------------------------------------------
+
+duiband datasheet
+=================
+
+1. Description
+--------------
+
+duiband is one channel of a nanowatt Gm-C filter bank in SKY130 (sky130A,
+``sky130_fd_pr``). A single-ended audio signal passes a second-order bandpass centred on
+1 kHz with a Q of 2, and a peak detector turns the band into an envelope for a classifier
+that sleeps until the band carries energy. The channel draws 0.360 uA at 1.8 V and 27 C,
+its reference included (supply bench).
+
+Every transconductor is a symmetric-diffuser OTA. The sources of its PMOS input pair are
+joined by two triode PMOS diffusers of five pair units each (ratio 0.2), which holds Gm
+within 1.4 % of its value at zero over +-150 mV at every corner (gm bench). Series-parallel NMOS unit
+mirrors divide the output current by 1, 2 or 4, so C1 and C2 stay near 9 pF. The OTA core
+is drawn in Magic, and its extraction is simulated in every OTA.
+
+::
+
+  vin ──▶ OTA_IN ÷4 ──▶ bp ◀── OTA_Q ÷4 (inn on bp)
+                        │ ◀──────────── OTA_FB ÷2 ◀── lp   (lp on inn)
+                        ├──▶ OTA_I ÷2 ──▶ lp ──▶ lp out
+                        ├──▶ peak detector (OTA ÷1, diode rectifier, hold, leak) ──▶ env
+                        └──▶ bp out
+  C1 (8.5 pF MIM) from bp to vss, C2 (8.5 pF + 0.4 pF MIM) from lp to vss
+  iref ──▶ bias_tree ──▶ a 10 nA tap for each OTA, vbn for the leak sink
+
+OTA_IN and OTA_Q set the gain and the damping at bp, and OTA_FB and OTA_I close the
+two-integrator loop with C1 and C2. In the peak detector an undivided OTA compares bp with
+env and drives a diode-connected NMOS rectifier, which charges four 35 um MIM units on env.
+A stack of 30 NMOS units biased from vbn discharges env by about 51 pA (model bench fit
+at tt).
+
+Unless a figure names another run, it comes from ``signoff run signoff/duiband.toml`` at
+commit 12173b5, with the drawn ota_core extracted by Magic in every OTA and the other
+leaves as xschem netlists with junction areas and estimated wire loads. That view is
+called extracted below. Commit 1065789 has the same circuit as 12173b5.
+
+2. Ports
+--------
+
+The top cell ``duiband`` (``spice/duiband.spice``) has the following ports.
+
+====  =========  ================================  ===========================================================================================
+port  direction  level                             note
+====  =========  ================================  ===========================================================================================
+vdd   supply     1.62 to 1.98 V
+vss   supply     0 V
+iref  input      10 nA PTAT, sourced into the pin  10 nA x T / 300.15 K
+vcm   input      0.28 V                            signal ground, gates only
+vin   input      vcm +- 0.1 V, +- 0.25 V overload  DC-coupled
+bp    output     vcm +- 0.12 V                     bandpass, unbuffered, 50 fF load at most, +-222 mV (down to 0.058 V) at the 250 mV overload
+lp    output     vcm +- 0.12 V                     lowpass, unbuffered, 50 fF load at most
+env   output     idle level plus the envelope      idle level within +-36.8 mV of vcm at 3 sigma (section 7)
+====  =========  ================================  ===========================================================================================
+
+The bp swing at the 250 mV overload comes from a scratch copy of the burst testbench with
+a 0.25 V tone amplitude, run at tt on the extracted view at commit 1065789 (section 9).
+It leaves the +-0.12 V window of normal operation, and no row of the specification holds
+it.
+
+The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
+classifier must store env at idle as its reference rather than compare env with vcm.
+
+3. Operating conditions
+-----------------------
+
+The channel is specified and verified under the following conditions.
+
+========================  ====  ====  =====  =======  ===================================
+parameter                 min   typ   max    unit     note
+========================  ====  ====  =====  =======  ===================================
+supply vdd                1.62  1.8   1.98   V
+temperature               0     27    70     C
+reference iref            9.10  10.0  11.43  nA       PTAT, 10 nA x T / 300.15 K
+vcm                             0.28         V
+input amplitude at vin          100   250    mV peak  250 mV is the overload of section 9
+source resistance at vin        10           kOhm     every testbench
+load on bp and lp                     50     fF
+load on env                     1            pF       every testbench
+========================  ====  ====  =====  =======  ===================================
+
+The sign-off corners are the following. R and C name the corner of the kit's resistors
+and of cap_mim_m3_1.
+
+=========  =======  =======  ===============  =======
+corner     process  vdd (V)  temperature (C)  R and C
+=========  =======  =======  ===============  =======
+tt         tt       1.8      27               typical
+slow_cold  ss       1.62     0                high
+fast_hot   ff       1.98     70               low
+=========  =======  =======  ===============  =======
+
+4. Characteristics
+------------------
+
+The table gives the rows of the specification at the three corners, from the sign-off run
+at commit 12173b5 on the extracted view. The minimum and maximum are taken over tt,
+slow_cold and fast_hot, and the offset rows give the 3-sigma ends of 50 fixed-seed
+mismatch samples.
+
+=============================  =================  ==============  =================  ======  ===========  ========
+parameter                      min                typ (tt)        max                unit    limit        bench
+=============================  =================  ==============  =================  ======  ===========  ========
+centre frequency f0            824.7 (slow_cold)  974.2           1138.9 (fast_hot)  Hz      750 to 1250  ac
+quality factor Q               2.036 (slow_cold)  2.050           2.061 (fast_hot)           1.6 to 2.4   ac
+Gm deviation over +-150 mV     0.45 (fast_hot)    0.91            1.36 (slow_cold)   %       10 at most   gm
+HD3, 1 kHz, 100 mV peak        -86.3 (tt)         -86.3           -72.7 (fast_hot)   dBc     -34 at most  hd3
+supply current with iref       tt only            0.360           tt only            uA      1.0 at most  supply
+output noise, 300 Hz to 3 kHz  tt only            246.8           tt only            uV rms  500 at most  noise
+OTA offset, ota_div4, 3 sigma  -36.0 (slow_cold)  -35.3 to +33.1  +33.9 (fast_hot)   mV      +-50         offset
+OTA offset, ota_div2, 3 sigma  -28.6 (slow_cold)  -27.7 to +30.1  +30.9 (fast_hot)   mV      +-50         offset
+envelope rise, 1 kHz burst     73.8 (slow_cold)   95.5            95.5 (tt)          mV      50 at least  burst
+rejection at 250 Hz            13.1 (slow_cold)   16.9            17.5 (fast_hot)    dB      10 at least  burst
+rejection at 4 kHz             18.0 (fast_hot)    21.1            21.6 (slow_cold)   dB      10 at least  burst
+ring-down after overload       2.98 (fast_hot)    3.55            3.78 (slow_cold)   ms      10 at most   ringdown
+bias start-up                  0.112 (fast_hot)   0.145           0.171 (slow_cold)  ms      2 at most    startup
+=============================  =================  ==============  =================  ======  ===========  ========
+
+Both stretch rows are met. HD3 is at most -72.7 dBc against -40 dBc, and the supply
+current is 0.360 uA against 0.6 uA. The specification sets supply current and noise at
+tt alone. Over the crossings of section 7 the supply current follows the PTAT reference,
+from 0.327 uA at 0 C to 0.412 uA at 70 C (supply bench, extracted, commit a29f02b).
+
+The response at bp from the ac bench at the three corners is plotted below (extracted,
+run of commit ca7f44c, which has the same circuit as 12173b5).
+
+.. image:: bandpass.png
+   :width: 420px
+
+4.1 Offset and noise on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification names the schematic for the offset and noise rows, while the sign-off
+run simulates the extracted core. Both views are compared below at tt. The schematic
+figures come from ``signoff sim signoff/duiband.toml offset --corner tt --schematic -j 2``
+and ``signoff sim signoff/duiband.toml noise --corner tt --schematic -j 1`` at commit
+1065789. The extracted figures with mismatch are those of the sign-off run, and the
+offsets with no mismatch come from the offset bench with ``--samples 0`` on both views
+at commit 1065789. The noise is the ngspice .noise analysis at bp, integrated from
+300 Hz to 3 kHz.
+
+=======================================  ==============  ==============  ======  ======
+figure at tt                             schematic       extracted       unit    bench
+=======================================  ==============  ==============  ======  ======
+output noise at bp, 300 Hz to 3 kHz      247.1           246.8           uV rms  noise
+offset, ota_div4, 3 sigma of 50 samples  -34.2 to +33.7  -35.3 to +33.1  mV      offset
+offset, ota_div4, sigma                  11.3            11.4            mV      offset
+offset, ota_div2, 3 sigma of 50 samples  -24.6 to +26.9  -27.7 to +30.1  mV      offset
+offset, ota_div2, sigma                  8.6             9.6             mV      offset
+offset with no mismatch, ota_div4        0.92            0.92            mV      offset
+offset with no mismatch, ota_div2        1.31            1.31            mV      offset
+=======================================  ==============  ==============  ======  ======
+
+Both views meet the 50 mV and 500 uV limits. The largest noise contributors are the NMOS
+mirror devices of OTA_I (41 uV rms each), followed by those of OTA_Q and OTA_IN (40 uV
+rms), on both views. The divide-by-4 offset misses its 25 mV design target on both views,
+because the mirror mismatch dominates it (doc/failures.rst, entry 5).
+
+5. Envelope detector
+--------------------
+
+The envelope is the crest of env over its own idle level. The burst bench drives the
+whole channel with 20 ms tones of 100 mV peak at 1 kHz, 250 Hz and 4 kHz, each from the
+operating point, and follows the 1 kHz tone with 40 ms of release. The peak_step bench
+steps bp by 10 mV at idle. The leak current and the capacitance of env are the fits of
+the model bench, and the last row is the model bench's run of the peak detector alone on
+a 5 ms, 1 kHz tone of 100 mV at bp. All figures are from the sign-off run at commit
+12173b5, on the extracted view.
+
+=================================  ============  ============  ============  ====  ===========
+figure                             tt            slow_cold     fast_hot      unit  limit
+=================================  ============  ============  ============  ====  ===========
+rise at 1 kHz                      95.5          73.8          86.2          mV    50 at least
+ripple, last two periods           4.93          3.75          5.93          mV    10 at most
+attack to within 10 % of the rise  2.96          1.36          2.16          ms    5 at most
+release to within 5 mV of idle     18.1          17.2          11.2          ms    30 at most
+response at 250 Hz                 13.6          16.4          11.5          mV
+rejection at 250 Hz                16.9          13.1          17.5          dB    10 at least
+response at 4 kHz                  8.38          6.12          10.8          mV
+rejection at 4 kHz                 21.1          21.6          18.0          dB    10 at least
+step overshoot                     below 0.0001  below 0.0001  below 0.0001  %     10 at most
+step settling to 2 %               0.389         0.456         0.335         ms    1 at most
+leak current                       51.4          45.7          64.8          pA
+capacitance of env, load excluded  9.91          11.10         8.77          pF
+rise, peak detector alone          94.9          94.3          95.1          mV
+=================================  ============  ============  ============  ====  ===========
+
+The rise is lowest at slow_cold because f0 is 825 Hz there, and the 1 kHz tone sits
+off the peak of the bandpass. The detector alone rises by 94 to 95 mV at every corner.
+In the release the leak discharges env at a nearly constant current, so the release
+grows nearly in proportion to the rise (section 9). The 1 pF testbench load on env adds
+to the capacitance in the table.
+
+A 1 kHz burst at tt, bp and env, is plotted below (burst bench, extracted, run of commit
+ca7f44c, which has the same circuit as 12173b5). The envelope against tone frequency is
+plotted in doc/envelope_frequency.png.
+
+.. image:: burst.png
+   :width: 420px
+
+5.1 Release against amplitude and envelope against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. model records: filled from doc/records/envelope_amplitude.txt and envelope_frequency.txt
+
+6. OTA
+------
+
+Three OTAs share the core and differ in their output mirror: ota_div1 (peak detector),
+ota_div2 (OTA_FB and OTA_I) and ota_div4 (OTA_IN and OTA_Q). The table gives them at tt.
+The model bench's figures come from its own block runs of the three OTAs with the output
+held at vcm, and the ota_char bench measures ota_div2 and ota_div4 alone. Where both give
+a figure, the ota_char value is shown. The offset of ota_div1 is not measured alone and
+enters the idle spread of env (section 7). All figures are from the sign-off run at
+commit 12173b5 on the extracted view, except the offsets with no mismatch (offset bench,
+``--samples 0``, commit 1065789).
+
+=============================  ========  ==============  ==============  ====  ===============
+figure at tt                   ota_div1  ota_div2        ota_div4        unit  bench
+=============================  ========  ==============  ==============  ====  ===============
+Gm at zero, DC law             109.9     54.97           27.48           nS    model
+Gm at 1 kHz                    109.9     54.96           27.47           nS    model, ota_char
+output current plateau         39.9      19.95           9.97            nA    model
+g_out at vcm                   0.188     0.141           0.0485          nS    model, ota_char
+Gm / g_out                     55.3      51.8            55.1            dB    model, ota_char
+phase at 1 kHz                 -0.330    -0.416          -0.415          deg   model, ota_char
+excess-phase pole              174       140             140             kHz   model
+capacitance of each input      155       155             155             fF    model
+output capacitance             24.3      15.1            10.8            fF    model
+offset, 3 sigma of 50 samples  not run   -27.7 to +30.1  -35.3 to +33.1  mV    offset
+offset with no mismatch        not run   1.31            0.92            mV    offset
+=============================  ========  ==============  ==============  ====  ===============
+
+The model bench's block run gives a phase of -0.409 deg for ota_div2 and -0.408 deg for
+ota_div4, within 0.01 deg of ota_char. Over the three corners the OTAs move as follows
+(sign-off run at commit 12173b5, extracted).
+
+==========================  ======  =========  ========  ====  ========
+figure                      tt      slow_cold  fast_hot  unit  bench
+==========================  ======  =========  ========  ====  ========
+Gm at 1 kHz, ota_div1       109.9   104.4      113.8     nS    model
+Gm at 1 kHz, ota_div2       54.96   52.16      56.91     nS    ota_char
+Gm at 1 kHz, ota_div4       27.47   26.09      28.44     nS    ota_char
+g_out, ota_div1             0.188   0.178      0.204     nS    model
+g_out, ota_div2             0.141   0.133      0.151     nS    ota_char
+g_out, ota_div4             0.0485  0.0463     0.0518    nS    ota_char
+Gm / g_out, ota_div2        51.8    51.9       51.5      dB    ota_char
+Gm / g_out, ota_div4        55.1    55.0       54.8      dB    ota_char
+phase at 1 kHz, ota_div1    -0.330  -0.346     -0.315    deg   model
+phase at 1 kHz, ota_div2    -0.416  -0.431     -0.390    deg   ota_char
+phase at 1 kHz, ota_div4    -0.415  -0.435     -0.388    deg   ota_char
+Gm deviation over +-150 mV  0.91    1.36       0.45      %     gm
+==========================  ======  =========  ========  ====  ========
+
+6.1 Linear range
+~~~~~~~~~~~~~~~~
+
+The linear range is taken from the model bench's law sweep at each corner (the first
+60 ms of ``blocks/ota_sweeps.txt``, sign-off run at commit 12173b5, extracted), which
+ramps the differential input over +-0.6 V in 2 mV steps with every output held at vcm.
+Gm is the slope dI/dvd, as in the gm bench, and the range ends where Gm first leaves the
+band around its value at zero. The table gives ota_div2. ota_div1 and ota_div4 agree
+within 1 mV, because the three OTAs share the core.
+
+=========  ====================  ===============  ===============
+corner     Gm at zero, ota_div2  Gm within 5 %    Gm within 10 %
+=========  ====================  ===============  ===============
+tt         54.96 nS              -208 to +207 mV  -242 to +241 mV
+slow_cold  52.16 nS              -202 to +198 mV  -235 to +229 mV
+fast_hot   56.91 nS              -229 to +227 mV  -264 to +264 mV
+=========  ====================  ===============  ===============
+
+Inside +-150 mV Gm first rises by up to 0.45 % and then falls, as the gm bench's sweep
+shows below (ota_div2, the three corners, extracted, run of commit ca7f44c, which has the
+same circuit as 12173b5). Beyond the 10 % ends Gm falls quickly, and the output current
+approaches its plateau.
+
+.. image:: gm.png
+   :width: 420px
+
+7. Mismatch and crossings
+-------------------------
+
+Every mismatch run uses fixed seeds. The table gives mean +- 3 sigma for the ac and
+offset benches and the worst sample for the headroom bench, from the sign-off run at
+commit 12173b5 on the extracted view. The headroom bench runs a full 1 kHz tone at
+slow_cold alone, where the legs and the output window have the least headroom.
+
+=========================  =======  ===============  ==============  ================  ====  =============
+figure                     samples  tt               slow_cold       fast_hot          unit  limit
+=========================  =======  ===============  ==============  ================  ====  =============
+f0                         30       912.1 to 1032.2  768.6 to 877.1  1073.0 to 1200.8  Hz    750 to 1250
+Q                          30       1.860 to 2.257   1.834 to 2.256  1.889 to 2.251          1.6 to 2.4
+idle env against vcm       30       -36.1 to +35.8   -36.8 to +36.5  -36.3 to +35.8    mV    +-50
+offset, ota_div4           50       -35.3 to +33.1   -36.0 to +33.3  -35.7 to +33.9    mV    +-50
+offset, ota_div2           50       -27.7 to +30.1   -28.6 to +30.3  -27.7 to +30.9    mV    +-50
+least leg V_SD, full tone  10       not run          162.3           not run           mV    100 at least
+lowest bp, full tone       10       not run          0.173           not run           V     0.12 at least
+lowest lp, full tone       10       not run          0.196           not run           V     0.12 at least
+=========================  =======  ===============  ==============  ================  ====  =============
+
+The idle env spread follows the offsets of OTA_I and of the peak OTA, and it is the
+figure that a classifier must allow for (section 2).
+
+``make crossings`` runs the shortest benches once at ten crossings of process, supply,
+temperature and R and C that the sign-off corners do not cover: ss_1v62_70c,
+ff_1v98_0c, ff_1v62_70c, ss_1v98_0c, sf_1v98_70c, fs_1v98_70c, sf_1v62_0c,
+fs_1v62_0c, ss_1v62_0c_low_rc and ff_1v98_70c_high_rc. Its records are
+doc/records/crossings.txt (extracted, commit a29f02b) and
+doc/records/crossings_schematic.txt (schematic, commit a3f23ea), both with the circuit
+of 12173b5. The table gives the worst figure over the ten crossings. No row is missed.
+
+===============================  ==================  ==================  ====  =============
+figure                           extracted, a29f02b  schematic, a3f23ea  unit  limit
+===============================  ==================  ==================  ====  =============
+f0                               826.3 to 1145.3     827.0 to 1146.5     Hz    750 to 1250
+f0, 3 sigma of 30 samples        769.9 to 1219.6     779.0 to 1206.7     Hz    750 to 1250
+Q                                2.030 to 2.072      2.032 to 2.074            1.6 to 2.4
+Q, 3 sigma of 30 samples         1.834 to 2.303      1.801 to 2.296            1.6 to 2.4
+idle env, 3 sigma of 30 samples  -38.3 to +38.0      -37.2 to +36.3      mV    +-50
+Gm deviation over +-150 mV       1.62                1.63                %     10 at most
+phase at 1 kHz, ota_div2         -0.448              -0.476              deg   -1 at least
+phase at 1 kHz, ota_div4         -0.446              -0.475              deg   -1 at least
+least leg V_SD, 10 samples       110.1               119.1               mV    100 at least
+lowest bp, 10 samples            0.162               0.158               V     0.12 at least
+lowest lp, 10 samples            0.161               0.154               V     0.12 at least
+bias start-up                    0.177               0.177               ms    2 at most
+supply current                   0.327 to 0.412      0.327 to 0.412      uA    1.0 at most
+===============================  ==================  ==================  ====  =============
+
+The ends of f0 fall at ss_1v98_0c and ff_1v98_0c, and the least leg V_SD at sf_1v62_0c,
+which leaves 10 mV of margin to its row. The 3-sigma ends of Q fall at sf_1v62_0c and
+ff_1v98_0c.
+
+8. Channel model
+----------------
+
+The Verilog-A model (``model/``, compiled by OpenVAF) is wired as the transistor channel
+in ``model/duiband_model.spice``. Its laws are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - block
+     - law
+     - parameters
+   * - OTA
+     - i = imax tanh(p(vx) / imax) with p(v) = gm0 v + a3 v^3 + a5 v^5, where vx is the
+       input difference through one pole at fp. Each half of the output current is cut
+       off as out nears vss or vdd, and g_out acts about v0.
+     - gm0, a3, a5, imax, fp, gout, v0, vlo, vhi, cin, cout
+   * - rectifier
+     - i = i0 (exp((v_a - m v_c) / (n U_T)) - exp((1 - m) v_a / (n U_T))), gate and drain
+       a, source c, body at vss
+     - i0, n, m
+   * - leak
+     - i = il tanh(v / vl) + gl v
+     - il, vl, gl
+   * - capacitors
+     - every MIM size simulated at the corner and counted by its instances, and the
+       admittance of rect and env in peak_hold
+     - c1, c2, crect, chold
+
+The model bench (``python3 -m duiband.model_bench``) fits every parameter at each corner
+from block runs of the same netlist, then runs the ac testbench on the transistors and on
+the model, and the peak detector alone on both. The fitted parameters of the OTAs follow
+(sign-off run at commit 12173b5, extracted, ``spec/model/CORNER/command.log``).
+
+=======================  ======  ======  =========  ========
+parameter                unit    tt      slow_cold  fast_hot
+=======================  ======  ======  =========  ========
+ota_div1 gm0             nS      109.92  104.37     113.77
+ota_div1 a3              nA/V^3  302.5   334.1      261.7
+ota_div1 a5              nA/V^5  581.3   822.6      381.9
+ota_div1 imax            nA      39.89   35.36      45.44
+ota_div1 fp              kHz     173.9   165.4      181.6
+ota_div1 gout            nS      0.1879  0.1777     0.2038
+ota_div1 v0              V       0.783   0.641      0.893
+ota_div1 vlo             mV      29.1    27.6       32.7
+ota_div1 vhi             mV      24.0    23.3       26.2
+ota_div1 cin             fF      155.3   160.5      150.5
+ota_div1 cout            fF      24.3    25.0       24.1
+ota_div1 law fit, rms    %       0.26    1.42       0.26
+ota_div1 rail fit, peak  %       2.51    3.45       2.85
+ota_div2 gm0             nS      54.97   52.17      56.92
+ota_div2 a3              nA/V^3  152.3   166.3      132.3
+ota_div2 a5              nA/V^5  280.1   421.0      178.6
+ota_div2 imax            nA      19.95   17.68      22.74
+ota_div2 fp              kHz     140.1   133.0      147.0
+ota_div2 gout            nS      0.1409  0.1331     0.1506
+ota_div2 v0              V       0.792   0.649      0.908
+ota_div2 vlo             mV      28.0    26.6       31.6
+ota_div2 vhi             mV      23.7    23.0       25.8
+ota_div2 cin             fF      155.3   160.5      150.5
+ota_div2 cout            fF      15.1    15.7       14.6
+ota_div2 law fit, rms    %       0.35    1.37       0.39
+ota_div2 rail fit, peak  %       2.32    3.21       2.86
+ota_div4 gm0             nS      27.48   26.09      28.44
+ota_div4 a3              nA/V^3  75.7    83.5       65.6
+ota_div4 a5              nA/V^5  145.3   206.4      93.8
+ota_div4 imax            nA      9.97    8.84       11.36
+ota_div4 fp              kHz     140.3   133.0      147.5
+ota_div4 gout            nS      0.0485  0.0463     0.0518
+ota_div4 v0              V       0.804   0.656      0.925
+ota_div4 vlo             mV      27.7    26.3       31.1
+ota_div4 vhi             mV      23.9    23.2       26.1
+ota_div4 cin             fF      155.3   160.5      150.5
+ota_div4 cout            fF      10.8    11.2       10.4
+ota_div4 law fit, rms    %       0.27    1.41       0.27
+ota_div4 rail fit, peak  %       2.25    3.21       2.80
+=======================  ======  ======  =========  ========
+
+The rectifier, the leak and the node capacitors were fitted as follows in the same run.
+
+==========================  ====  ======  =========  ========
+parameter                   unit  tt      slow_cold  fast_hot
+==========================  ====  ======  =========  ========
+rectifier i0                fA    1.848   0.002597   232
+rectifier n                       1.303   1.194      1.308
+rectifier m                       1.159   1.165      1.153
+rectifier fit, rms of ln i        0.048   0.031      0.043
+leak il                     pA    51.42   45.73      64.79
+leak vl                     mV    41.1    37.7       46.4
+leak gl                     pS    3.01    2.85       5.34
+leak fit, rms               %     0.85    0.83       0.88
+c1                          pF    8.534   9.589      7.537
+c2                          pF    8.936   10.043     7.890
+crect                       fF    4.06    4.11       4.02
+chold                       pF    9.908   11.104     8.773
+MIM unit, 24.54 um          fF    1219.2  1369.9     1076.8
+MIM unit, 14.02 um          fF    401.6   453.8      352.6
+==========================  ====  ======  =========  ========
+
+The model agrees with the transistors as follows. c_bp_pf and c_lp_pf are the model's
+total capacitance on bp and lp, and c_from_f0_pf is Gm / (2 pi f0) of ota_div2 with the
+transistor run's f0.
+
+=====================  ====  =====  =========  ========  ===========
+figure                 unit  tt     slow_cold  fast_hot  limit
+=====================  ====  =====  =========  ========  ===========
+f0, transistors        Hz    974.2  824.7      1138.9
+f0, model              Hz    966.5  818.8      1129.6    750 to 1250
+f0_err_pct             %     0.79   0.71       0.81      5 at most
+Q, transistors               2.050  2.036      2.061
+Q, model                     2.015  2.006      2.018     1.6 to 2.4
+q_err_pct              %     1.73   1.45       2.06      5 at most
+env rise, transistors  mV    94.86  94.32      95.10
+env rise, model        mV    95.02  94.52      95.21
+env_err_pct            %     0.17   0.20       0.12      10 at most
+c_bp_pf                pF    9.037  10.109     8.024
+c_lp_pf                pF    9.106  10.219     8.055
+c_mean_pf              pF    9.072  10.164     8.040
+c_from_f0_pf           pF    8.980  10.069     7.954
+=====================  ====  =====  =========  ========  ===========
+
+The model's f0 is 0.7 to 0.8 % low, close to the 0.9 to 1.1 % by which its mean node
+capacitance exceeds c_from_f0_pf. Its Q is 1.5 to 2.1 % low. The model's own f0 and Q
+are also held to the limits of the transistor channel, so a slip that moves both views
+together is caught (section 11).
+
+9. Overload
+-----------
+
+At the 250 mV overload the channel works beyond the linear range of its OTAs (section
+6.1). The table compares the 1 kHz tone of the burst bench at 100 mV with the same tone at
+250 mV, both at tt on the extracted view. The 100 mV column is the sign-off run at commit
+12173b5, with the bp extremes read from its ``burst_1k.txt``. The 250 mV column is a
+scratch copy of ``benches/burst.sp`` with a 0.25 V amplitude and 80 ms of release. It was
+run by ngspice at commit 1065789 with the corner header and the cells netlist (extracted
+ota_core) of the sign-off run's tt folders, and measured with the functions of
+``duiband.settle``. The run takes 23 s on one thread.
+
+=================================  ===============  ================  ====
+figure                             100 mV tone      250 mV tone       unit
+=================================  ===============  ================  ====
+idle level of bp                   0.279            0.279             V
+lowest bp                          0.178            0.058             V
+highest bp                         0.379            0.503             V
+bp against vcm                     -101.8 to +99.2  -222.4 to +223.4  mV
+rise of env                        95.5             216.3             mV
+crest of env                       0.374            0.495             V
+attack to within 10 % of the rise  2.96             2.25              ms
+ripple, last two periods           4.93             8.03              mV
+release to within 5 mV of idle     18.1             43.1              ms
+=================================  ===============  ================  ====
+
+bp swings +-222 mV about vcm and comes down to 0.058 V, below the 0.12 V at which the
+output sinks leave saturation, and it grows by 2.2 times for 2.5 times the input. env
+takes 43.1 ms to return within 5 mV of its idle level, against the 30 ms that the
+envelope_release row holds at 100 mV. Neither figure is a row of the specification. A
+classifier must allow for both.
+
+After the overload tone the loop rings down within 1 mV of the idle level of bp in 2.98
+to 3.78 ms over the three corners (ringdown bench, sign-off run at commit 12173b5,
+extracted), against the 10 ms limit.
+
+10. Layout
+----------
+
+ota_core is drawn by ``layout/ota_core.tcl`` on the kit's Magic device generators, with
+every unit of the schematic as its own device. The legs and the local diode stand in one
+common-centroid row, and the two pair-and-diffuser groups sit below in two n-wells tied to
+s1 and s2. ``signoff run signoff/ota_core.toml`` at commit 12173b5 ended in SIGNOFF PASS.
+drc and lvs pass (32 devices and 7 ports match), the extracted wiring is 565.4 fF, and
+ota_core.area_um2 is 4135.2 um2 (111.3 x 37.2 um). Area is reported and gates nothing.
+
+.. image:: ota_core_layout.png
+   :width: 480px
+
+11. Verification
+----------------
+
+Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. At commit 12173b5 the two
+configurations gave the following verdicts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - configuration
+     - verdict
+     - checks
+   * - signoff/duiband.toml
+     - SIGNOFF FAIL
+     - The lock, rebuilt and faults checks pass. The spec check passes 33 of 34 items.
+       Every row is met at every corner, and the failed item is pending/model_agreement.
+   * - signoff/ota_core.toml
+     - SIGNOFF PASS
+     - The lock, drc, lvs, pex, spec (gm_flatness 0.45 to 1.36 %) and faults checks
+       pass.
+
+signoff/duiband.toml failed only because its pending list still held
+duiband:spec:model_agreement after the row was met (0.71 to 0.81 %), and signoff refuses
+a pending row under which nothing fails. The row was removed from signoff/pending at
+commit 1065789. The final verdicts are given in the README.
+
+Each planted fault is a patch in ``tests/cases/faults`` that sign-off applies to a copy of
+the project, rebuilds and checks again. Each was caught in the same runs at commit
+12173b5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 34 16 18
+
+   * - fault
+     - configuration
+     - slip
+     - caught by
+     - figure
+   * - diffuser_single_unit
+     - duiband.toml
+     - Each diffuser is cut from five units to one, in the layout script, the generator
+       and the schematic alike, so lvs still matches.
+     - gm_flatness (10 % at most)
+     - 23.2 to 29.7 % over the three corners
+   * - mirror_leg_order
+     - duiband.toml
+     - The mirror generator swaps series depth and top count on the output legs, which
+       changes ota_div1 and ota_div4.
+     - model_quality_factor (1.6 to 2.4)
+     - model Q 2.919 to 2.934 over the three corners
+   * - diffuser_well_on_s2
+     - ota_core.toml
+     - The well of the group 1 diffuser is tied to s2 instead of s1.
+     - lvs
+     - s1 and s2 unmatched
+
+In mirror_leg_order the model still follows the transistors (f0 within 0.52 to 0.57 %, Q
+within 2.7 to 3.6 %), so the agreement rows alone could not catch it. The model's Q
+leaves its limits together with the Q of the transistors, which rises to 2.999 to 3.043.
