@@ -128,8 +128,9 @@ current is 0.360 uA against 0.6 uA. The specification sets supply current and no
 tt alone. Over the crossings of section 7 the supply current follows the PTAT reference,
 from 0.327 uA at 0 C to 0.412 uA at 70 C (supply bench, extracted, commit a29f02b).
 
-The response at bp from the ac bench at the three corners is plotted below (extracted,
-run of commit ca7f44c, which has the same circuit as 12173b5).
+The response at bp from the ac bench at the three corners is plotted below (extracted),
+with the model of each corner dotted over it (model bench), both from ``make plots`` at
+commit 517dff8, which has the same circuit as 12173b5.
 
 .. image:: bandpass.png
    :width: 420px
@@ -198,9 +199,8 @@ In the release the leak discharges env at a nearly constant current, so the rele
 grows nearly in proportion to the rise (section 9). The 1 pF testbench load on env adds
 to the capacitance in the table.
 
-A 1 kHz burst at tt, bp and env, is plotted below (burst bench, extracted, run of commit
-ca7f44c, which has the same circuit as 12173b5). The envelope against tone frequency is
-plotted in doc/envelope_frequency.png.
+A 1 kHz burst at tt, bp and env, is plotted below (burst bench, extracted, ``make plots``
+at commit 517dff8, which has the same circuit as 12173b5).
 
 .. image:: burst.png
    :width: 420px
@@ -208,7 +208,50 @@ plotted in doc/envelope_frequency.png.
 5.1 Release against amplitude and envelope against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. model records: filled from doc/records/envelope_amplitude.txt and envelope_frequency.txt
+The model records (``make model-records`` at commit 0fc072f, which has the same circuit
+as 12173b5) run the model channel with the parameters that the model bench fitted in the
+same run. Each record first compares the model with transistor runs at tt (extracted).
+The model agrees within 6.5 % in rise, release, rejection and the bp swing at 250 mV,
+but it gives 4.26 mV of ripple and 2.28 ms of attack at 1 kHz and 100 mV, 13.6 % and
+23.2 % under the transistors (doc/failures.rst, entry 17). The datasheet therefore takes
+ripple and attack from the transistors alone, in section 5 and section 9.
+
+The release grows with the amplitude, because the leak is a nearly constant current. The
+table gives a 1 kHz tone at tt on the model (doc/records/envelope_amplitude.txt), with
+the transistor figure at 100 and 250 mV beside it.
+
+==============  =========  ============  ======================  ====================
+amplitude (mV)  rise (mV)  release (ms)  release, transistors    attack (ms)
+==============  =========  ============  ======================  ====================
+25              22.87      3.14                                  not decided (ripple
+                                                                 wider than the band)
+50              46.77      8.18                                  3.24
+75              70.87      13.26                                 3.23
+100             94.93      18.32         18.11 (burst bench)     2.96 (transistors)
+150             141.62     28.13                                 2.27
+200             182.10     36.63                                 2.26
+250             212.11     42.91         43.09 (burst_tone.sp)   2.25 (transistors)
+==============  =========  ============  ======================  ====================
+
+The release passes the 30 ms of the envelope_release row, which holds the 100 mV tone,
+between 150 and 200 mV. At 25 mV the ripple (3.97 mV) is wider than the 10 % band of a
+22.9 mV rise, so env leaves the band every period and no attack can be given.
+
+The envelope against tone frequency, 31 points from 100 Hz to 10 kHz at 100 mV, is
+plotted below for the three corners on the model, with the transistor points of the
+burst bench at tt (doc/records/envelope_frequency.txt). The band where the rise stays
+within 10 dB of the rise at 1 kHz is given in the table.
+
+=========  ==================  ================  =================  ==================
+corner     greatest rise (mV)  at (Hz)           rise at 1 kHz      -10 dB band (Hz)
+=========  ==================  ================  =================  ==================
+tt         94.93               1000              94.93              475 to 1852
+slow_cold  94.16               858               73.89              335 to 1827
+fast_hot   94.19               1166              85.33              515 to 2311
+=========  ==================  ================  =================  ==================
+
+.. image:: envelope_frequency.png
+   :width: 420px
 
 6. OTA
 ------
@@ -278,8 +321,8 @@ fast_hot   56.91 nS              -229 to +227 mV  -264 to +264 mV
 =========  ====================  ===============  ===============
 
 Inside +-150 mV Gm first rises by up to 0.45 % and then falls, as the gm bench's sweep
-shows below (ota_div2, the three corners, extracted, run of commit ca7f44c, which has the
-same circuit as 12173b5). Beyond the 10 % ends Gm falls quickly, and the output current
+shows below (ota_div2, the three corners, extracted, ``make plots`` at commit 517dff8,
+which has the same circuit as 12173b5). Beyond the 10 % ends Gm falls quickly, and the output current
 approaches its plateau.
 
 .. image:: gm.png

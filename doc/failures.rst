@@ -95,8 +95,9 @@ target of 15 %. Before the supply term of Gm was removed (entry 7) it was -19 % 
 is met.
 
 Cause: the kit's corner parameters of cap_mim_m3_1 move C1 and C2 by -11.1 % and
-+11.6 %, which alone moves f0 by +12.5 % and -10 %. Gm of the divide-by-2 OTA adds the rest: 52.2, 55.0 and 56.9 nS at
-slow_cold, tt and fast_hot (gm bench, schematic).
++11.6 %, which alone moves f0 by +12.5 % and -10 %. Gm of the divide-by-2 OTA adds the
+rest: 52.2, 55.0 and 56.9 nS at slow_cold, tt and fast_hot (gm bench, signoff run at
+commit 12173b5, extracted).
 
 Fix: none within the OTA. The spread left for mismatch is held by the
 centre_frequency_mismatch row at all three corners and in the crossings record.
