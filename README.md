@@ -46,9 +46,9 @@ The top cell `duiband` (`spice/duiband.spice`) has the following ports.
 | iref | input  | 10 nA PTAT, sourced into the pin | 10 nA x T / 300.15 K |
 | vcm  | input  | 0.28 V | signal ground, gates only |
 | vin  | input  | vcm +- 0.1 V, +- 0.25 V overload | DC-coupled |
-| bp   | output | vcm +- 0.12 V | bandpass, unbuffered, 50 fF load at most |
+| bp   | output | vcm +- 0.12 V | bandpass, unbuffered, 50 fF load at most; +-222 mV, down to 0.058 V, at the 250 mV overload (datasheet, section 9) |
 | lp   | output | vcm +- 0.12 V | lowpass, unbuffered, 50 fF load at most |
-| env  | output | own idle level plus the envelope | idle level -36.1 to +35.8 mV from vcm (3 sigma, ac bench, 30 samples at tt, extracted core) |
+| env  | output | own idle level plus the envelope, 1 pF load in every testbench | idle level -36.1 to +35.8 mV from vcm (3 sigma, ac bench, 30 samples at tt, extracted core) |
 
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
@@ -192,7 +192,10 @@ stated residual fails the bench. The table gives its figures in the run of commi
 | fast_hot | 1138.9 / 1129.6 Hz | 2.061 / 2.018 | 95.10 / 95.21 mV | 8.024 and 8.055 pF | 7.954 pF |
 
 The model's node capacitance is about 1 % above what the transistors' f0 implies, so its
-f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.5 to 2.1 % low.
+f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.5 to 2.1 % low. Over a 20 ms burst at
+tt its rise, release and rejection agree with the transistors within 6.5 %, but its
+ripple and attack are 13.6 and 23.2 % short (doc/failures.rst, entry 17), so the
+datasheet gives those two from the transistors alone.
 
 `make model-records` runs the model over tone frequency and amplitude, and
 doc/records/envelope_frequency.txt and envelope_amplitude.txt keep the results beside
