@@ -561,8 +561,9 @@ ota_core.area_um2 is 4135.2 um2 (111.3 x 37.2 um). Area is reported and gates no
 11. Verification
 ----------------
 
-Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. At commit 12173b5 the two
-configurations gave the following verdicts.
+Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran once on a fresh
+clone of commit b748296, the circuit of 12173b5, with an empty HOME, and both
+configurations were signed off.
 
 .. list-table::
    :header-rows: 1
@@ -572,22 +573,22 @@ configurations gave the following verdicts.
      - verdict
      - checks
    * - signoff/duiband.toml
-     - SIGNOFF FAIL
-     - The lock, rebuilt and faults checks pass. The spec check passes 33 of 34 items.
-       Every row is met at every corner, and the failed item is pending/model_agreement.
+     - SIGNOFF PASS
+     - The lock, rebuilt, spec (33 of 33 items) and faults checks pass in 165 s, with an
+       empty pending list.
    * - signoff/ota_core.toml
      - SIGNOFF PASS
      - The lock, drc, lvs, pex, spec (gm_flatness 0.45 to 1.36 %) and faults checks
-       pass.
+       pass in 16 s.
 
-signoff/duiband.toml failed only because its pending list still held
-duiband:spec:model_agreement after the row was met (0.71 to 0.81 %), and signoff refuses
-a pending row under which nothing fails. The row was removed from signoff/pending at
-commit 1065789. The final verdicts are given in the README.
+The run at commit 12173b5, which the figures of this datasheet quote, met every row as
+well but ended in SIGNOFF FAIL, because its pending list still held the model's
+agreement row after the row was met, and sign-off refuses a pending row under which
+nothing fails.
 
 Each planted fault is a patch in ``tests/cases/faults`` that sign-off applies to a copy of
-the project, rebuilds and checks again. Each was caught in the same runs at commit
-12173b5.
+the project, rebuilds and checks again. Each was caught in the run at commit 12173b5
+and again in the CI run of b748296.
 
 .. list-table::
    :header-rows: 1

@@ -119,8 +119,9 @@ systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
 The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
 extracted core).
-The sign-off run of signoff/duiband.toml, its planted fault included, took 239 s of wall
-time in `make signoff` on four cores, and CI prints this time on every run.
+The sign-off run of signoff/duiband.toml, its planted faults included, took 165 s of wall
+time in the CI run of commit b748296 (section 7) on eight cores, and CI prints this time
+on every run.
 
 ## 4. Drawn OTA core
 
@@ -203,7 +204,14 @@ transistor runs at tt. `make plots` draws the datasheet's figures.
 
 ## 7. Sign-off status
 
-SIGNOFF_STATUS_TEXT
+CI (`.ci/run`) ran once on a fresh clone of commit b748296 beside `../shared`, with an
+empty HOME. It exited with 0 after 192 s of wall time: the 133 measurement and fit tests
+passed, `signoff run signoff/duiband.toml` ended in SIGNOFF PASS in 165 s, and
+`signoff run signoff/ota_core.toml` in SIGNOFF PASS in 16 s. `signoff/pending` is empty.
+The three planted faults were caught in that run with the figures of section 3. Its
+figures of f0, model agreement, ripple, attack and the faults are the same as those of
+the run at commit 12173b5 that the tables quote; the other figures were not compared
+one by one.
 
 ## 8. Commands
 
