@@ -214,8 +214,9 @@ one. tests/test_crossings.py holds both cases.
 13. The OTA block sweeps took minutes
 -------------------------------------
 
-The first model bench at tt spent 150 s in its DC sweeps of the three OTAs over +-0.6 V
-and of their outputs from vss to vdd. Outside sign-off the same deck ran in 6 s.
+The first model bench at tt (`signoff sim`, extracted core) spent 150 s in its DC sweeps
+of the three OTAs over +-0.6 V and of their outputs from vss to vdd. Outside sign-off the
+same deck ran in 6 s.
 
 Cause: sign-off runs ngspice in the kit's HSPICE compatibility mode. There every point of
 these DC sweeps needed gmin stepping, about 470 Newton iterations a point.
@@ -228,8 +229,9 @@ ota_div1, ota_div2 and ota_div4).
 14. The OTA plateau was refused at fast_hot
 -------------------------------------------
 
-The law fit refused ota_div1 at fast_hot, because its current still rose 2.4 % over the
-last 100 mV of the +-0.6 V sweep against a first bound of 2 %. Searching imax above the
+The law fit refused ota_div1 at fast_hot (model bench, extracted core), because its
+current still rose 2.4 % over the last 100 mV of the +-0.6 V sweep against a first bound
+of 2 %. Searching imax above the
 measured plateau did not help: the least residual lay at the lower end of the search,
 and a second minimum near 1.1 times the plateau gave a p(v) that is not monotonic.
 
@@ -237,13 +239,14 @@ Cause: at 70 C the pair leaves its linear range more gently, so the sweep ends c
 the knee.
 
 Fix: imax stays the mean measured plateau, and the plateau must have flattened to
-within 5 % over the last 100 mV. The law's residual at fast_hot is 0.26 % rms of imax.
+within 5 % over the last 100 mV. The law's residual at fast_hot is 0.26 % rms of imax
+(model bench, signoff run at commit 12173b5, extracted).
 
 15. The OTA law missed its residual bound at slow_cold
 ------------------------------------------------------
 
-At slow_cold the law's residual was 1.42 % rms and 2.69 % peak of imax, against first
-bounds of 1 % and 3 %.
+At slow_cold the law's residual was 1.42 % rms and 2.69 % peak of imax (model bench,
+ota_div1, extracted core), against first bounds of 1 % and 3 %.
 
 Cause: with inn at vcm and inp swept, the plateaus differ by 5 % (36.2 and 34.5 nA for
 ota_div1), which an odd law cannot follow, and the knee is sharper than tanh. A seventh
@@ -251,7 +254,7 @@ power in p made it worse: the fit diverged outside the span it was fitted on.
 
 Fix: the bounds are 2 % rms and 4 % peak of imax, and the law stays odd. The envelope
 figures that depend on the plateau agree with the transistors within 0.2 % at every
-corner (model bench, env_err_pct).
+corner (model bench, env_err_pct, signoff run at commit 12173b5, extracted).
 
 16. The span check refused every sweep that starts below zero
 -------------------------------------------------------------

@@ -12,6 +12,7 @@ from duiband import MeasurementError
 from duiband import fit
 from duiband.ac import centre_and_q
 from duiband.netlist import census, MIM
+from duiband.post import Figures
 from duiband.settle import envelope_response, level
 from duiband.spice import prepare, run
 from duiband.waveform import check_span, read_table
@@ -30,13 +31,6 @@ TONE_START = 1e-3
 TONE_END = 6e-3
 IDLE_WINDOW = 0.5e-3
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
-
-
-class Figures(dict):
-    """Figures in the order made, printed as name = value."""
-
-    def text(self):
-        return "\n".join(f"{name} = {value:.6g}" for name, value in self.items())
 
 
 # ---------------------------------------------------------------- block runs
@@ -212,56 +206,56 @@ def bench(folder, header, netlist, temperature, vdd):
     rise, rise_model = tone_rise(folder / "peak"), tone_rise(folder / "peak_model")
 
     # agreement
-    figures["f0_err_pct"] = 100 * abs(f0_model - f0) / f0
-    figures["q_err_pct"] = 100 * abs(q_model - q) / q
-    figures["env_err_pct"] = 100 * abs(rise_model - rise) / rise
-    figures["f0_hz"] = f0
-    figures["f0_model_hz"] = f0_model
-    figures["q"] = q
-    figures["q_model"] = q_model
-    figures["env_rise_mv"] = 1e3 * rise
-    figures["env_rise_model_mv"] = 1e3 * rise_model
+    figures.add("f0_err_pct", 100 * abs(f0_model - f0) / f0)
+    figures.add("q_err_pct", 100 * abs(q_model - q) / q)
+    figures.add("env_err_pct", 100 * abs(rise_model - rise) / rise)
+    figures.add("f0_hz", f0)
+    figures.add("f0_model_hz", f0_model)
+    figures.add("q", q)
+    figures.add("q_model", q_model)
+    figures.add("env_rise_mv", 1e3 * rise)
+    figures.add("env_rise_model_mv", 1e3 * rise_model)
 
     # node capacitance against Gm / (2 pi f0) of the transistor run
     c_bp = capacitors["c1"] + ota_load(channel, otas, "bp")
     c_lp = capacitors["c2"] + ota_load(channel, otas, "lp")
-    figures["c_bp_pf"] = 1e12 * c_bp
-    figures["c_lp_pf"] = 1e12 * c_lp
-    figures["c_mean_pf"] = 1e12 * math.sqrt(c_bp * c_lp)
-    figures["c_from_f0_pf"] = 1e12 * otas["ota_div2"]["gm0"] / (2 * math.pi * f0)
+    figures.add("c_bp_pf", 1e12 * c_bp)
+    figures.add("c_lp_pf", 1e12 * c_lp)
+    figures.add("c_mean_pf", 1e12 * math.sqrt(c_bp * c_lp))
+    figures.add("c_from_f0_pf", 1e12 * otas["ota_div2"]["gm0"] / (2 * math.pi * f0))
     for (width, length), value in units.items():
-        figures[f"mim_{width:g}um_ff".replace(".", "p")] = 1e15 * value
+        figures.add(f"mim_{width:g}um_ff".replace(".", "p"), 1e15 * value)
 
     # fitted parameters
     for name, ota in otas.items():
         tag = name.replace("ota_", "")
-        figures[f"{tag}_gm0_ns"] = 1e9 * ota["gm0"]
-        figures[f"{tag}_gm_1k_ns"] = 1e9 * ota["gm_ac"]
-        figures[f"{tag}_a3_na_v3"] = 1e9 * ota["a3"]
-        figures[f"{tag}_a5_na_v5"] = 1e9 * ota["a5"]
-        figures[f"{tag}_imax_na"] = 1e9 * ota["imax"]
-        figures[f"{tag}_law_rms_pct"] = ota["law_rms_pct"]
-        figures[f"{tag}_phase_1k_deg"] = ota["phase"]
-        figures[f"{tag}_fp_khz"] = 1e-3 * ota["fp"]
-        figures[f"{tag}_gout_ns"] = 1e9 * ota["gout"]
-        figures[f"{tag}_v0_v"] = ota["v0"]
-        figures[f"{tag}_vlo_mv"] = 1e3 * ota["vlo"]
-        figures[f"{tag}_vhi_mv"] = 1e3 * ota["vhi"]
-        figures[f"{tag}_rail_peak_pct"] = ota["rail_peak_pct"]
-        figures[f"{tag}_cin_ff"] = 1e15 * ota["cin"]
-        figures[f"{tag}_cout_ff"] = 1e15 * ota["cout"]
-    figures["rectifier_i0_fa"] = 1e15 * rectifier["i0"]
-    figures["rectifier_n"] = rectifier["n"]
-    figures["rectifier_m"] = rectifier["m"]
-    figures["rectifier_rms_ln"] = rectifier["rectifier_rms"]
-    figures["leak_il_pa"] = 1e12 * leak["il"]
-    figures["leak_vl_mv"] = 1e3 * leak["vl"]
-    figures["leak_gl_ps"] = 1e12 * leak["gl"]
-    figures["leak_rms_pct"] = leak["leak_rms_pct"]
-    figures["c1_pf"] = 1e12 * capacitors["c1"]
-    figures["c2_pf"] = 1e12 * capacitors["c2"]
-    figures["crect_ff"] = 1e15 * capacitors["crect"]
-    figures["chold_pf"] = 1e12 * capacitors["chold"]
+        figures.add(f"{tag}_gm0_ns", 1e9 * ota["gm0"])
+        figures.add(f"{tag}_gm_1k_ns", 1e9 * ota["gm_ac"])
+        figures.add(f"{tag}_a3_na_v3", 1e9 * ota["a3"])
+        figures.add(f"{tag}_a5_na_v5", 1e9 * ota["a5"])
+        figures.add(f"{tag}_imax_na", 1e9 * ota["imax"])
+        figures.add(f"{tag}_law_rms_pct", ota["law_rms_pct"])
+        figures.add(f"{tag}_phase_1k_deg", ota["phase"])
+        figures.add(f"{tag}_fp_khz", 1e-3 * ota["fp"])
+        figures.add(f"{tag}_gout_ns", 1e9 * ota["gout"])
+        figures.add(f"{tag}_v0_v", ota["v0"])
+        figures.add(f"{tag}_vlo_mv", 1e3 * ota["vlo"])
+        figures.add(f"{tag}_vhi_mv", 1e3 * ota["vhi"])
+        figures.add(f"{tag}_rail_peak_pct", ota["rail_peak_pct"])
+        figures.add(f"{tag}_cin_ff", 1e15 * ota["cin"])
+        figures.add(f"{tag}_cout_ff", 1e15 * ota["cout"])
+    figures.add("rectifier_i0_fa", 1e15 * rectifier["i0"])
+    figures.add("rectifier_n", rectifier["n"])
+    figures.add("rectifier_m", rectifier["m"])
+    figures.add("rectifier_rms_ln", rectifier["rectifier_rms"])
+    figures.add("leak_il_pa", 1e12 * leak["il"])
+    figures.add("leak_vl_mv", 1e3 * leak["vl"])
+    figures.add("leak_gl_ps", 1e12 * leak["gl"])
+    figures.add("leak_rms_pct", leak["leak_rms_pct"])
+    figures.add("c1_pf", 1e12 * capacitors["c1"])
+    figures.add("c2_pf", 1e12 * capacitors["c2"])
+    figures.add("crect_ff", 1e15 * capacitors["crect"])
+    figures.add("chold_pf", 1e12 * capacitors["chold"])
     return figures
 
 
@@ -280,7 +274,7 @@ def main():
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    print(figures.text())
+    print("\n".join(figures))
     return 0
 
 

@@ -186,7 +186,7 @@ peak detector alone on a 5 ms, 1 kHz tone in both views. A fit at its bound or o
 stated residual fails the bench. The table gives its figures in the run of commit
 12173b5.
 
-| corner | f0, transistors / model | Q, transistors / model | env rise, transistors / model | C at bp and lp, model | Gm / (2 pi f0), transistors |
+| corner | f0, extracted / model | Q, extracted / model | env rise, extracted / model | C at bp and lp, model | Gm / (2 pi f0), extracted |
 |---|---|---|---|---|---|
 | tt | 974.2 / 966.5 Hz | 2.050 / 2.015 | 94.86 / 95.02 mV | 9.037 and 9.106 pF | 8.980 pF |
 | slow_cold | 824.7 / 818.8 Hz | 2.036 / 2.006 | 94.32 / 94.52 mV | 10.109 and 10.219 pF | 10.069 pF |
@@ -194,7 +194,8 @@ stated residual fails the bench. The table gives its figures in the run of commi
 
 The model's node capacitance is about 1 % above what the transistors' f0 implies, so its
 f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.5 to 2.1 % low. Over a 20 ms burst at
-tt its rise, release and rejection agree with the transistors within 6.5 %, but its
+tt its rise, release and rejection agree with the extracted transistors within 6.5 %
+(doc/records/envelope_amplitude.txt, commit 0fc072f), but its
 ripple and attack are 13.6 and 23.2 % short (doc/failures.rst, entry 17), so the
 datasheet gives those two from the transistors alone.
 
