@@ -7,7 +7,8 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 
-LEAVES    := bias_tree ota_core mirror_div1 mirror_div2 mirror_div4 peak_hold
+LEAVES    := bias_tree bias_bank ota_core mirror_div1 mirror_div2 mirror_div4 mirror_div8 \
+             peak_hold peak_hold_500 peak_hold_2k
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,26 +20,37 @@ all: netlists generated model
 netlists: $(NETLISTS)
 
 # ---------------------------------------------------------------- leaf netlists
-# xschem comments out the top-level .subckt line, so it is restored here.
+# xschem comments out the top-level .subckt line and its continuation lines,
+# so they are restored here.
 # HOME points into build/ because parallel xschem runs fail without ~/.xschem.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^\*\./ s/^\*+ /+ /' \
+	  -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- generated schematics
 # Typed out again into build/gen, where sign-off compares them with the
 # committed copies.
-generated: build/gen/ota_core.sch build/gen/peak_hold.sch build/gen/mirror_div4.sch
+# ota_core_gen.py writes one file, the others every cell of their family.
+generated: build/gen/ota_core.sch build/gen/peak_hold.sch build/gen/mirror_div4.sch build/gen/bias_tree.sch
 
-build/gen/%.sch: xschem/%_gen.py
+build/gen/ota_core.sch: xschem/ota_core_gen.py xschem/sheet.py
 	@mkdir -p build/gen
 	$(PYTHON) $< $@
 
-build/gen/mirror_div4.sch: xschem/mirror_gen.py
+build/gen/peak_hold.sch: xschem/peak_hold_gen.py xschem/sheet.py
+	@mkdir -p build/gen
+	$(PYTHON) $< build/gen
+
+build/gen/mirror_div4.sch: xschem/mirror_gen.py xschem/sheet.py
+	@mkdir -p build/gen
+	$(PYTHON) $< build/gen
+
+build/gen/bias_tree.sch: xschem/bias_gen.py xschem/sheet.py
 	@mkdir -p build/gen
 	$(PYTHON) $< build/gen
 

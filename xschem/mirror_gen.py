@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # mirror_gen.py
-# Generates mirror_div1.sch, mirror_div2.sch and mirror_div4.sch
+# Generates mirror_div1.sch to mirror_div8.sch
 # ------------------------------------------------------------------------------
 
 import sys
@@ -29,7 +29,13 @@ DIVISIONS = {
     1: dict(bottom=2, top=3, legs_in=2, legs_out=2, pmos=10),
     2: dict(bottom=2, top=2, legs_in=4, legs_out=2, pmos=6),
     4: dict(bottom=2, top=3, legs_in=4, legs_out=1, pmos=3),
+    8: dict(bottom=2, top=3, legs_in=8, legs_out=1, pmos=3),
 }
+
+# The turn-around of the divide-by-8 mirror keeps the three units of
+# divide-by-4. Its relative mismatch then stays that of divide-by-4, so its
+# share of the input offset does too, and its pole halves with its current,
+# which the 500 Hz channel takes at half the frequency.
 
 NOTES = {
     "nbot": "leg bottom, area for match in 200 kHz pole budget",

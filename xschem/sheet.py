@@ -18,6 +18,11 @@ model={model}
 spiceprefix=X
 }}"""
 
+# bias units of one-finger devices with no drain and source squares
+UNIT_FET = ("C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length} W={width} nf=1 mult=1 "
+            "ad=\"'W * 0.29'\" pd=\"'2*(W + 0.29)'\" as=\"'W * 0.29'\" ps=\"'2*(W + 0.29)'\" "
+            "nrd=0 nrs=0 sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
+
 MIM = ("C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
        "W={width} L={length} MF=1 spiceprefix=X}}")
 
@@ -45,10 +50,10 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def fet(self, model, x, y, drain, gate, source, bulk, width, length, note="", name=None):
+    def fet(self, model, x, y, drain, gate, source, bulk, width, length, note="", name=None, form=FET):
         self.devices += 1
         name = name or f"M{self.devices}"
-        self.lines.append(FET.format(model=model, x=x, y=y, name=name, width=width, length=length))
+        self.lines.append(form.format(model=model, x=x, y=y, name=name, width=width, length=length))
 
         # the nfet symbol has its drain on top, the pfet its source
         top, bottom = (drain, source) if model.startswith("nfet") else (source, drain)

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* bank_ac.sp
+* Bandpass response of the three channels
+* ------------------------------------------------------------------------------
+
+.include bank.spice
+
+vsig   src  0  dc 0.28 ac 1
+
+.save v(bp_500) v(lp_500) v(bp_1k) v(lp_1k) v(bp_2k) v(lp_2k) v(env_500) v(env_1k) v(env_2k) v(vcm)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* idle levels first, so a latched loop is caught before f0 and Q
+op
+wrdata op.txt v(bp_500) v(lp_500) v(bp_1k) v(lp_1k) v(bp_2k) v(lp_2k) v(env_500) v(env_1k) v(env_2k) v(vcm)
+
+ac dec 40 50 20k
+let bp_500_mag = mag(v(bp_500))
+let bp_1k_mag = mag(v(bp_1k))
+let bp_2k_mag = mag(v(bp_2k))
+wrdata ac.txt bp_500_mag bp_1k_mag bp_2k_mag
+.endc
+
+.end
