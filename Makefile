@@ -13,7 +13,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep crossings model-records plots clean
+.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep kink crossings model-records plots clean
 
 all: netlists generated model
 
@@ -89,6 +89,10 @@ build/model/%.osdi: model/%.va
 # ---------------------------------------------------------------- design sweeps
 ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
+
+# g_ds kink of pfet_01v8 and the Gm cusp that it gives at zero, outside CI
+kink: build/xschem/bias_tree.spice build/xschem/ota_core.spice build/xschem/mirror_div2.spice
+	$(PYTHON) sweeps/pfet_kink.py
 
 # shortest bench of each block at the crossings, outside CI, on the extracted
 # core and again on the schematic
