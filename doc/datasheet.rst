@@ -68,6 +68,14 @@ it.
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
 
+env is the bare hold node, so its load must be capacitive. Every testbench loads it with
+1 pF. A further 1 pF lengthens the attack and the release by about 10 %, because the hold
+is 8.8 pF at fast_hot, the least of the three corners. A DC leakage of the load moves the
+release by the share that it adds to or takes from the leak, so 4 pA either way moves it
+by at most 10 % at slow_cold, where the leak is least (45.7 pA). Both bounds are
+calculated from the leak current and hold capacitance that the model bench fits
+(section 5), not simulated with such a load.
+
 3. Operating conditions
 -----------------------
 
@@ -122,6 +130,15 @@ rejection at 4 kHz             18.0 (fast_hot)    21.1            21.6 (slow_col
 ring-down after overload       2.98 (fast_hot)    3.55            3.78 (slow_cold)   ms      10 at most   ringdown
 bias start-up                  0.112 (fast_hot)   0.145           0.171 (slow_cold)  ms      2 at most    startup
 =============================  =================  ==============  =================  ======  ===========  ========
+
+HD3 under about -60 dBc is not resolved by the kit's pfet_01v8 model, so the HD3 figures
+say only that the channel is far inside its limit. The diffusers rest at V_DS = 0, where
+the model's g_ds has a kink. With the well on the source, g_ds changes by -1.18 %/mV in
+|V_DS| below zero and by +1.49 %/mV above it, where a smooth device gives equal
+magnitudes, and with the well at vdd by -2.25 and +1.63 %/mV (one W 1 um, L 2.5 um
+device at V_GS = -1 V, tt, ``make kink`` at commit 94d1da5, doc/records/pfet_kink.txt).
+The kink gives Gm a cusp at zero (section 6.1), a term in v|v| whose third harmonic
+alone reaches about -64 dBc in an OTA driven with 100 mV.
 
 Both stretch rows are met. HD3 is at most -72.7 dBc against -40 dBc, and the supply
 current is 0.360 uA against 0.6 uA. The specification sets supply current and noise at
@@ -324,6 +341,13 @@ Inside +-150 mV Gm first rises by up to 0.45 % and then falls, as the gm bench's
 shows below (ota_div2, the three corners, extracted, ``make plots`` at commit 517dff8,
 which has the same circuit as 12173b5). Beyond the 10 % ends Gm falls quickly, and the output current
 approaches its plateau.
+
+At zero the curve has a cusp rather than a flat top. Gm rises by 0.0073 %/mV in |v_d|
+for negative and by 0.0060 %/mV for positive v_d, a slope that a smooth device would not
+give at zero (ota_div2 as in the gm bench, 0.1 mV steps over +-20 mV, schematic, tt,
+``make kink`` at commit 94d1da5). It comes from the kink of the kit's pfet_01v8 g_ds at
+V_DS = 0 (section 4), where the diffusers rest, and is a property of the device model.
+It stays under 0.15 % over +-20 mV and does not reach the flatness row.
 
 .. image:: gm.png
    :width: 420px
