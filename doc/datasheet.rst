@@ -57,7 +57,7 @@ vcm   input      0.28 V                            signal ground, gates only
 vin   input      vcm +- 0.1 V, +- 0.25 V overload  DC-coupled
 bp    output     vcm +- 0.12 V                     bandpass, unbuffered, 50 fF load at most, +-222 mV (down to 0.058 V) at the 250 mV overload
 lp    output     vcm +- 0.12 V                     lowpass, unbuffered, 50 fF load at most
-env   output     idle level plus the envelope      idle level within +-36.8 mV of vcm at 3 sigma (section 7)
+env   output     idle level plus the envelope      idle within +-36.8 mV of vcm at 3 sigma (section 7), load 1 pF and under 4 pA
 ====  =========  ================================  ===========================================================================================
 
 The bp swing at the 250 mV overload comes from a scratch copy of the burst testbench with
