@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from duiband import MeasurementError
 from duiband import fit
 from duiband.ac import centre_and_q
@@ -26,6 +28,8 @@ LAW_SPAN = 0.6
 AC_FREQUENCY = 1e3
 LAW_RAMP = (0.0, 60e-3)       # s, as in ota_blocks.sp
 RAIL_RAMP = (63e-3, 123e-3)
+INN_RAMP = (126e-3, 186e-3)
+HELD = 1e-3                   # V, the gate that is not driven
 DIVIDERS = (1, 2, 4)
 TONE_START = 1e-3
 TONE_END = 6e-3
@@ -34,14 +38,20 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
 # ---------------------------------------------------------------- block runs
+def ramp(time, span):
+    return (time >= span[0] * (1 - 1e-9)) & (time <= span[1] * (1 + 1e-9))
+
+
 def ota_parameters(folder, vdd):
     columns = [f"i_div{d}" for d in DIVIDERS]
     path = folder / "ota_sweeps.txt"
-    time, vd, vout, *currents = read_table(path, ["time", "vd", "vout"] + columns)
-    check_span(path, time, 0.0, RAIL_RAMP[1], "time")
-    law_part = time <= LAW_RAMP[1] * (1 + 1e-9)
-    rail_part = time >= RAIL_RAMP[0] * (1 - 1e-9)
-    law = [vd[law_part]] + [current[law_part] for current in currents]
+    time, vd, vn, vout, *currents = read_table(path, ["time", "vd", "vn", "vout"] + columns)
+    check_span(path, time, 0.0, INN_RAMP[1], "time")
+    inp_part, rail_part, inn_part = ramp(time, LAW_RAMP), ramp(time, RAIL_RAMP), ramp(time, INN_RAMP)
+    if min(np.count_nonzero(part) for part in (inp_part, rail_part, inn_part)) < 5:
+        raise MeasurementError(f"{path}: fewer than 5 points in a ramp")
+    if np.max(np.abs(vn[inp_part])) > HELD or np.max(np.abs(vd[inn_part] + vn[inn_part])) > HELD:
+        raise MeasurementError(f"{path}: the gate that is not driven leaves vcm during its ramp")
     rail = [vout[rail_part]] + [current[rail_part] for current in currents]
     gout = read_table(folder / "ota_gout.txt", ["vout"] + columns)
     names = [f"{kind}_div{d}" for d in DIVIDERS for kind in ("gm_re", "gm_im", "yinp_im")]
@@ -54,7 +64,9 @@ def ota_parameters(folder, vdd):
     otas = {}
     for index, divider in enumerate(DIVIDERS, start=1):
         name = f"ota_div{divider}"
-        law_fit = fit.fit_ota_law(law[0], law[index], LAW_SPAN)
+        current = currents[index - 1]
+        law_fit = fit.fit_ota_law((vd[inp_part], current[inp_part]), (vd[inn_part], current[inn_part]),
+                                  VCM, LAW_SPAN)
         conductance, v0 = fit.output_conductance(gout[0], gout[index], VCM)
         rails = fit.fit_rails(rail[0], rail[index], law_fit["imax"], conductance, v0, vdd)
         fp, phase = fit.pole_from_phase(inp[f"gm_re_div{divider}"][0], inp[f"gm_im_div{divider}"][0],
@@ -138,10 +150,9 @@ def ota_load(channel, otas, node):
 def model_cards(otas, rectifier, leak, capacitors):
     lines = ["* Channel model parameters fitted by duiband.model_bench", ""]
     for name, ota in otas.items():
-        lines.append(f".model {name}_law duiband_ota gm0={ota['gm0']:.6g} a3={ota['a3']:.6g} "
-                     f"a5={ota['a5']:.6g} imax={ota['imax']:.6g} fp={ota['fp']:.6g} "
-                     f"gout={ota['gout']:.6g} v0={ota['v0']:.6g} vlo={ota['vlo']:.6g} "
-                     f"vhi={ota['vhi']:.6g} cin={ota['cin']:.6g} cout={ota['cout']:.6g}")
+        keys = ("gm0", "b", "c", "imax", "depth_p", "knee_p", "width_p", "depth_n", "knee_n", "width_n",
+                "vcm", "fp", "gout", "v0", "vlo", "vhi", "cin", "cout")
+        lines.append(f".model {name}_law duiband_ota " + " ".join(f"{key}={ota[key]:.6g}" for key in keys))
     lines.append(f".model rectifier_law duiband_rectifier i0={rectifier['i0']:.6g} "
                  f"n={rectifier['n']:.6g} m={rectifier['m']:.6g}")
     lines.append(f".model leak_law duiband_leak il={leak['il']:.6g} vl={leak['vl']:.6g} gl={leak['gl']:.6g}")
@@ -231,10 +242,28 @@ def bench(folder, header, netlist, temperature, vdd):
         tag = name.replace("ota_", "")
         figures.add(f"{tag}_gm0_ns", 1e9 * ota["gm0"])
         figures.add(f"{tag}_gm_1k_ns", 1e9 * ota["gm_ac"])
+        figures.add(f"{tag}_gm0_inp_ns", 1e9 * ota["slope_inp"])
+        figures.add(f"{tag}_gm0_inn_ns", 1e9 * ota["slope_inn"])
+        figures.add(f"{tag}_b_v2", ota["b"])
+        figures.add(f"{tag}_c_v", ota["c"])
         figures.add(f"{tag}_a3_na_v3", 1e9 * ota["a3"])
         figures.add(f"{tag}_a5_na_v5", 1e9 * ota["a5"])
         figures.add(f"{tag}_imax_na", 1e9 * ota["imax"])
+        figures.add(f"{tag}_plateau_inp_na", 1e9 * ota["plateau_inp"])
+        figures.add(f"{tag}_plateau_inn_na", 1e9 * ota["plateau_inn"])
+        for gate, pin in (("p", "inp"), ("n", "inn")):
+            figures.add(f"{tag}_{pin}_squeeze_pct", ota[f"squeeze_{gate}_pct"])
+            figures.add(f"{tag}_{pin}_leg_depth_pct", 100 * ota[f"depth_{gate}"])
+            if gate in ota["fitted"]:
+                figures.add(f"{tag}_{pin}_leg_knee_v", ota[f"knee_{gate}"])
+                figures.add(f"{tag}_{pin}_leg_width_mv", 1e3 * ota[f"width_{gate}"])
+            else:
+                figures.note(f"note: {name} loses {ota[f'squeeze_{gate}_pct']:.2f} % with {pin} up to "
+                             f"{LAW_SPAN:g} V above vcm, under {100 * fit.LEG_FLOOR:g} %, so {pin} has no "
+                             "leg factor")
+        figures.add(f"{tag}_leg_rms_pct", ota["leg_rms_pct"])
         figures.add(f"{tag}_law_rms_pct", ota["law_rms_pct"])
+        figures.add(f"{tag}_law_peak_pct", ota["law_peak_pct"])
         figures.add(f"{tag}_phase_1k_deg", ota["phase"])
         figures.add(f"{tag}_fp_khz", 1e-3 * ota["fp"])
         figures.add(f"{tag}_gout_ns", 1e9 * ota["gout"])

@@ -12,14 +12,14 @@ xbias  iref vss itap4 spare_q itap2 spare_i itap1 vbn        bias_tree
 xwbias vss iref vbn                                         wire_bias_tree
 
 * ---------------------------------------------------------------- drive and ammeters
-* inp is driven against vcm as in the filter, inn sits at vcm, and each output
-* is held through its own ammeter. Both sweeps are slow ramps of one transient:
-* inp over +-0.6 V with the output at vcm, then the output from vss to vdd
-* with the inputs at vcm. A DC sweep needs gmin stepping at every point here
-* and takes minutes.
+* Each output is held through its own ammeter. The three sweeps are slow
+* ramps of one transient: inp over +-0.6 V with inn at vcm and the output at
+* vcm, then the output from vss to vdd with the inputs at vcm, then inn from
+* +0.6 V to -0.6 V with inp at vcm. A DC sweep needs gmin stepping at every
+* point here and takes minutes.
 vdrive  inp   vcm   dc 0 ac 0 pwl(0 -0.6 60m 0.6 61m 0)
-vndrive inn   vcm   dc 0 ac 0
-vhs     hold  vcm   dc 0 ac 0 pwl(0 0 62m 0 63m -0.28 123m {vdd - 0.28})
+vndrive inn   vcm   dc 0 ac 0 pwl(0 0 124m 0 125m 0.6 126m 0.6 186m -0.6 187m 0)
+vhs     hold  vcm   dc 0 ac 0 pwl(0 0 62m 0 63m -0.28 123m {vdd - 0.28} 124m 0)
 
 vinp1   inp   inp1  0
 vinp2   inp   inp2  0
@@ -41,14 +41,16 @@ set wr_singlescale
 set wr_vecnames
 set noaskquit
 
-* large-signal law, then the output held from vss to vdd
-tran 0.1m 123m 0 0.1m
-let vd = v(inp) - v(vcm)
+* large-signal law with inp driven, the output held from vss to vdd, then
+* the law with inn driven
+tran 0.1m 186m 0 0.1m
+let vd = v(inp) - v(inn)
+let vn = v(inn) - v(vcm)
 let vout = v(hold)
 let i_div1 = i(vhold1)
 let i_div2 = i(vhold2)
 let i_div4 = i(vhold4)
-wrdata ota_sweeps.txt vd vout i_div1 i_div2 i_div4
+wrdata ota_sweeps.txt vd vn vout i_div1 i_div2 i_div4
 
 * output conductance, output held 10 mV either side of vcm
 dc vhs -10m 10m 5m
