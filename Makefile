@@ -79,10 +79,12 @@ ratio-sweep: build/xschem/ota_core.spice
 	$(PYTHON) sweeps/ratio_sweep.py
 
 # shortest bench of each block at the crossings, outside CI, on the extracted
-# core and again on the schematic
-crossings: netlists layout
+# core and again on the schematic, then the model bench and an overload tone
+# on the extracted core
+crossings: netlists layout model
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
+	$(PYTHON) sweeps/crossings.py --model
 
 # envelope against tone frequency and amplitude on the model, outside CI,
 # with transistor runs at tt to compare

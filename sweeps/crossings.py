@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -15,15 +16,25 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
 CONFIG = "signoff/duiband.toml"
 SCRATCH = ROOT / "build" / "crossings"
 RECORDS = {False: ROOT / "doc" / "records" / "crossings.txt",
            True: ROOT / "doc" / "records" / "crossings_schematic.txt"}
+MODEL_RECORD = ROOT / "doc" / "records" / "model_crossings.txt"
 
 # ---------------------------------------------------------------- benches and samples
 # The ac mismatch rows are run with 30 samples, the count that sign-off holds
 # them to at every corner, and the headroom rows with the 10 of their rows.
 BENCHES = {"gm": 0, "ota_char": 0, "ac": 30, "headroom": 10, "startup": 0, "supply": 0}
+MODEL_BENCHES = {"model": 0}
+
+# ---------------------------------------------------------------- overload tone
+# The leg squeeze is deepest at sf, 1.62 V and 0 C, so the 250 mV tone is
+# compared with the transistors there.
+TONE_CROSSING = "sf_1v62_0c"
+TONE_LIMIT_PCT = 10.0
 
 # ---------------------------------------------------------------- crossings
 # ss keeps high R and C and ff keeps low R and C, as in the CI corners, so only
@@ -83,7 +94,7 @@ def toml_text(data):
 
 
 # ---------------------------------------------------------------- scratch configuration
-def scratch_config():
+def scratch_config(benches=BENCHES, name="crossings"):
     config = tomllib.loads((ROOT / CONFIG).read_text())
     includes = config.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
@@ -91,15 +102,15 @@ def scratch_config():
     for path in includes:
         rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     rows += config.get("spec", [])
-    rows = [row for row in rows if row["figure"].split(".")[0] in BENCHES]
+    rows = [row for row in rows if row["figure"].split(".")[0] in benches]
 
     # A row's corners name CI corners, so it is judged at every crossing instead.
-    scratch = {"name": "crossings", **{key: value for key, value in config.items() if key not in DROPPED}}
+    scratch = {"name": name, **{key: value for key, value in config.items() if key not in DROPPED}}
     scratch["corner"] = CROSSINGS
     scratch["spec"] = [{key: value for key, value in row.items() if key not in ("corners", "reason")}
                        for row in rows]
     SCRATCH.mkdir(parents=True, exist_ok=True)
-    path = SCRATCH / "crossings.toml"
+    path = SCRATCH / f"{name}.toml"
     path.write_text(toml_text(scratch))
     return config, rows, path
 
@@ -167,12 +178,14 @@ def judge(row, lines, schematic=False):
 
 
 # ---------------------------------------------------------------- runs
-def run(path, rows, schematic):
+def run(path, rows, schematic, benches=BENCHES, keep=None):
+    """Each bench at each crossing; keep(crossing, bench) copies out a run's
+    folder before the next run of that bench empties it."""
     tables, notes, failed = {}, [], False
     for crossing in CROSSINGS:
         name = crossing["name"]
         table = []
-        for bench, samples in BENCHES.items():
+        for bench, samples in benches.items():
             command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", name,
                        "-j", str(len(os.sched_getaffinity(0)))]
             if schematic:
@@ -187,6 +200,8 @@ def run(path, rows, schematic):
                 failed = True
                 error = next((line for line in lines if "ERROR" in line), lines[-1] if lines else "no output")
                 notes.append(f"{name} {bench}: signoff sim exited {result.returncode}: {error}")
+            elif keep:
+                keep(name, bench)
             for row in rows:
                 if row["figure"].split(".")[0] == bench:
                     samples_run, text, verdict, miss = judge(row, lines, schematic)
@@ -233,16 +248,151 @@ def record(config, rows, tables, notes, commit, clean, schematic):
     return misses + notes
 
 
+# ---------------------------------------------------------------- model at the crossings
+def keep_model(scratch_name):
+    def keep(crossing, bench):
+        source = ROOT / "build" / "signoff" / f"{scratch_name}.sim.{bench}" / "spec" / bench / crossing
+        target = SCRATCH / "model" / crossing
+        shutil.rmtree(target, ignore_errors=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+    return keep
+
+
+def model_figures(crossing):
+    """Figures that the model bench printed at a crossing, or None."""
+    path = SCRATCH / "model" / crossing / "command.log"
+    if not path.is_file():
+        return None
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.MULTILINE):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            return None
+    return figures
+
+
+def agreement_lines(notes):
+    """Table of both views and the leg squeeze of the peak OTA at each crossing."""
+    from sweeps.model_records import table
+
+    keys = ("f0_hz", "f0_model_hz", "q", "q_model", "env_rise_mv", "env_rise_model_mv",
+            "div1_inp_squeeze_pct", "div1_inn_squeeze_pct", "div1_law_rms_pct")
+    rows = []
+    for crossing in CROSSINGS:
+        figures = model_figures(crossing["name"])
+        if figures is None or any(key not in figures for key in keys):
+            rows.append([crossing["name"], "failed"] + [""] * 8)
+            notes.append(f"{crossing['name']} model: no figures of both views in the bench's log")
+            continue
+        rows.append([crossing["name"], f"{figures['f0_hz']:.1f} Hz", f"{figures['f0_model_hz']:.1f} Hz",
+                     f"{figures['q']:.3f}", f"{figures['q_model']:.3f}", f"{figures['env_rise_mv']:.2f} mV",
+                     f"{figures['env_rise_model_mv']:.2f} mV", f"{figures['div1_inp_squeeze_pct']:.2f} %",
+                     f"{figures['div1_inn_squeeze_pct']:.2f} %", f"{figures['div1_law_rms_pct']:.2f} %"])
+    return table(["crossing", "f0 transistors", "f0 model", "Q transistors", "Q model", "env transistors",
+                  "env model", "squeeze inp", "squeeze inn", "law rms"], rows)
+
+
+def overload_tone(notes):
+    """The 250 mV, 1 kHz tone at TONE_CROSSING on transistors and on the model
+    fitted there, with the rows of the comparison and the misses."""
+    from duiband import MeasurementError
+    from duiband.model_bench import OSDI
+    from sweeps import model_records
+
+    folder = SCRATCH / "model" / TONE_CROSSING
+    tone = [entry for entry in model_records.COMPARISON if entry[0] == "overload"]
+    entries = [entry for entry in model_records.COMPARED if entry[1] == "overload"]
+    entries.insert(1, ("env ripple, 1 kHz, 250 mV", "overload", "ripple_mv", "mV", "burst_tone.sp"))
+    try:
+        model_records.extracted(folder)
+        if not (folder / "model_params.spice").is_file():
+            raise MeasurementError(f"{folder}: no model_params.spice, the model bench did not fit")
+        figures = {}
+        for view, deck, includes, osdi in (
+                ("transistors", model_records.DECK, [folder / "header.spice", folder / "cells.spice"], ()),
+                ("model", model_records.MODEL_DECK, [folder / "header.spice", folder / "model_params.spice"],
+                 OSDI)):
+            start = time.monotonic()
+            out = model_records.run_tones(deck, includes, osdi, tone, SCRATCH / "tone" / view)
+            figures[view] = {"overload": model_records.tone_figures(out, "overload", 1e3,
+                                                                    model_records.OVERLOAD_RECORD)}
+            print(f"{TONE_CROSSING} tone on {view}: {time.monotonic() - start:.1f} s", flush=True)
+    except MeasurementError as error:
+        notes.append(f"{TONE_CROSSING} 250 mV tone: {error}")
+        return ["  failed, see the list of misses and failures"], []
+    rows, off = model_records.comparison_rows(figures["transistors"], figures["model"], entries)
+    for row in rows:
+        row[4] = f"{TONE_LIMIT_PCT:g} %"
+        label = row[0]
+        row.append("missed" if any(text.startswith(label + ":") for text in off) else "met")
+    lines = model_records.table(["figure", "transistors", "model", "difference", "limit", "result"], rows)
+    return lines, [f"{TONE_CROSSING} {text}" for text in off]
+
+
+def model_record(config, rows, tables, notes, commit, clean):
+    header = ("row", "bench", "samples", "figure", "limit", "result")
+    lines = ["Channel model against the transistors at the crossings of the specification's ranges, "
+             "generated by sweeps/crossings.py --model (make crossings).",
+             f"Commit {commit}, {'clean tree' if clean else 'tree with uncommitted changes'}.",
+             f"View: {view(config, False)}. The model bench fits the model at each crossing from block "
+             "runs of that view and compares the two views there.",
+             "The model bench ran once at each crossing through signoff sim. Its rows are judged at every "
+             "crossing with the limits of sign-off."]
+    for number, crossing in enumerate(CROSSINGS, 1):
+        table = [header] + tables[crossing["name"]]
+        widths = [max(len(str(entry[k])) for entry in table) for k in range(len(header))]
+        lines += ["", f"{number}. {crossing['name']}: {describe(crossing)}", ""]
+        for entry in table:
+            cells = [str(cell).ljust(width) if k in (0, 1, 5) else str(cell).rjust(width)
+                     for k, (cell, width) in enumerate(zip(entry, widths))]
+            lines.append("  ".join(cells).rstrip())
+
+    section = len(CROSSINGS) + 1
+    lines += ["", f"{section}. Both views at each crossing", "",
+              "The table gives f0 and Q of the channel's AC and the envelope rise of the peak detector "
+              "alone (5 ms, 1 kHz, 100 mV) in both views, the current that ota_div1 loses with inp or "
+              "inn 0.6 V above vcm (block sweeps, transistors) and the residual of its fitted law.", ""]
+    lines += agreement_lines(notes)
+
+    tone_lines, tone_misses = overload_tone(notes)
+    lines += ["", f"{section + 1}. 250 mV, 1 kHz tone at {TONE_CROSSING}", "",
+              f"The table compares a 250 mV, 1 kHz tone of 20 ms on transistors "
+              f"(benches/model/burst_tone.sp) with the model fitted at {TONE_CROSSING} "
+              "(benches/model/burst_tone_model.sp). A difference is (model - transistors) / transistors, "
+              "and for bp it is taken on the swing from vcm (0.28 V).", ""]
+    lines += tone_lines
+
+    misses = [f"{name} {entry[0]}: {entry[3]} against {entry[4]}, {entry[5]}"
+              for name, table in tables.items() for entry in table if entry[5] not in ("met", "met (stretch)")]
+    misses += tone_misses
+    lines += ["", f"{section + 2}. Misses and failures", ""]
+    lines += [f"  {text}" for text in misses + notes] or ["  none"]
+    MODEL_RECORD.parent.mkdir(parents=True, exist_ok=True)
+    MODEL_RECORD.write_text("\n".join(lines) + "\n")
+    return misses + notes
+
+
 def main():
-    schematic = sys.argv[1:] == ["--schematic"]
-    if sys.argv[1:] and not schematic:
-        sys.exit("usage: crossings.py [--schematic]")
+    mode = sys.argv[1:]
+    if mode not in ([], ["--schematic"], ["--model"]):
+        sys.exit("usage: crossings.py [--schematic | --model]")
     commit = git("rev-parse", "HEAD")
     clean = git("status", "--porcelain") == ""
-    config, rows, path = scratch_config()
-    tables, notes, failed = run(path, rows, schematic)
-    listed = record(config, rows, tables, notes, commit, clean, schematic)
-    print(f"wrote {RECORDS[schematic].relative_to(ROOT)}")
+    if mode == ["--model"]:
+        config, rows, path = scratch_config(MODEL_BENCHES, "model_crossings")
+        tables, notes, failed = run(path, rows, False, MODEL_BENCHES, keep_model("model_crossings"))
+        listed = model_record(config, rows, tables, notes, commit, clean)
+        failed = failed or bool(listed)
+        written = MODEL_RECORD
+    else:
+        schematic = mode == ["--schematic"]
+        config, rows, path = scratch_config()
+        tables, notes, failed = run(path, rows, schematic)
+        listed = record(config, rows, tables, notes, commit, clean, schematic)
+        written = RECORDS[schematic]
+    print(f"wrote {written.relative_to(ROOT)}")
     for text in listed:
         print(text)
     sys.exit(1 if failed else 0)

@@ -168,20 +168,23 @@ def difference(model, transistors):
     return 100 * (model - transistors) / abs(transistors)
 
 
-def comparison_rows(transistor, model):
+# figures compared: label, tone, key, unit, transistor run
+COMPARED = [("env rise, 250 Hz, 100 mV", "250", "rise_mv", "mV", "burst bench"),
+            ("env rise, 1 kHz, 100 mV", "1k", "rise_mv", "mV", "burst bench"),
+            ("env rise, 4 kHz, 100 mV", "4k", "rise_mv", "mV", "burst bench"),
+            ("env ripple, 1 kHz, 100 mV", "1k", "ripple_mv", "mV", "burst bench"),
+            ("env attack to 10 %, 1 kHz, 100 mV", "1k", "attack_ms", "ms", "burst bench"),
+            ("env release to 5 mV, 1 kHz, 100 mV", "1k", "release_ms", "ms", "burst bench"),
+            ("env rise, 1 kHz, 250 mV", "overload", "rise_mv", "mV", "burst_tone.sp"),
+            ("env attack to 10 %, 1 kHz, 250 mV", "overload", "attack_ms", "ms", "burst_tone.sp"),
+            ("env release to 5 mV, 1 kHz, 250 mV", "overload", "release_ms", "ms", "burst_tone.sp"),
+            ("least bp, 1 kHz, 250 mV", "overload", "bp_low_v", "V", "burst_tone.sp"),
+            ("greatest bp, 1 kHz, 250 mV", "overload", "bp_high_v", "V", "burst_tone.sp")]
+
+
+def comparison_rows(transistor, model, entries=COMPARED):
     """Rows of the comparison, and the figures where the model is off by more
     than the limit. The swing of bp is compared from vcm, its own reference."""
-    entries = [("env rise, 250 Hz, 100 mV", "250", "rise_mv", "mV", "burst bench"),
-               ("env rise, 1 kHz, 100 mV", "1k", "rise_mv", "mV", "burst bench"),
-               ("env rise, 4 kHz, 100 mV", "4k", "rise_mv", "mV", "burst bench"),
-               ("env ripple, 1 kHz, 100 mV", "1k", "ripple_mv", "mV", "burst bench"),
-               ("env attack to 10 %, 1 kHz, 100 mV", "1k", "attack_ms", "ms", "burst bench"),
-               ("env release to 5 mV, 1 kHz, 100 mV", "1k", "release_ms", "ms", "burst bench"),
-               ("env rise, 1 kHz, 250 mV", "overload", "rise_mv", "mV", "burst_tone.sp"),
-               ("env attack to 10 %, 1 kHz, 250 mV", "overload", "attack_ms", "ms", "burst_tone.sp"),
-               ("env release to 5 mV, 1 kHz, 250 mV", "overload", "release_ms", "ms", "burst_tone.sp"),
-               ("least bp, 1 kHz, 250 mV", "overload", "bp_low_v", "V", "burst_tone.sp"),
-               ("greatest bp, 1 kHz, 250 mV", "overload", "bp_high_v", "V", "burst_tone.sp")]
     rows, off = [], []
     for label, tone, key, unit, source in entries:
         ours, theirs = model[tone][key], transistor[tone][key]

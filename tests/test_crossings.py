@@ -72,3 +72,47 @@ def test_schematic_view_missing_fails():
 def test_schematic_line_in_extracted_run_fails():
     lines = ["row gm_flatness, met on the schematic: 0.92 % (at most 10) at tt"]
     assert crossings.judge(GM_ROW, lines)[3] is True
+
+
+# ---------------------------------------------------------------- model at the crossings
+FIGURES = {"f0_hz": 866.9, "f0_model_hz": 860.8, "q": 2.033, "q_model": 2.004, "env_rise_mv": 94.92,
+           "env_rise_model_mv": 95.02, "div1_inp_squeeze_pct": 11.43, "div1_inn_squeeze_pct": 11.45,
+           "div1_law_rms_pct": 0.27}
+
+
+def model_log(folder, crossing, text):
+    path = folder / "model" / crossing / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_model_figures_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "SCRATCH", tmp_path)
+    model_log(tmp_path, "sf_1v62_0c", "".join(f"{key} = {value}\n" for key, value in FIGURES.items())
+              + "note: ota_div1 loses 0.09 % with inp up to 0.6 V above vcm\n")
+    assert crossings.model_figures("sf_1v62_0c") == FIGURES
+    assert crossings.model_figures("tt") is None
+
+
+def test_model_figures_garbled(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "SCRATCH", tmp_path)
+    model_log(tmp_path, "sf_1v62_0c", "f0_hz = 866.9\nq = 2.0x3\n")
+    assert crossings.model_figures("sf_1v62_0c") is None
+
+
+def test_agreement_without_logs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "SCRATCH", tmp_path)
+    model_log(tmp_path, "sf_1v62_0c", "".join(f"{key} = {value}\n" for key, value in FIGURES.items()))
+    notes = []
+    lines = crossings.agreement_lines(notes)
+    assert len(notes) == len(crossings.CROSSINGS) - 1
+    assert sum("failed" in line for line in lines) == len(crossings.CROSSINGS) - 1
+    assert any(line.startswith("sf_1v62_0c") and "11.43 %" in line for line in lines)
+
+
+def test_overload_tone_without_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "SCRATCH", tmp_path)
+    notes = []
+    lines, misses = crossings.overload_tone(notes)
+    assert misses == [] and len(notes) == 1 and "not the extracted layout" in notes[0]
+    assert "failed" in lines[0]
