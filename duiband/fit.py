@@ -219,11 +219,13 @@ def fit_legs(v, ratio_p, ratio_n, vcm, span):
         return np.concatenate([leg_factor(vcm + v, vcm, shape) / leg_factor(vcm, vcm - v, shape) - ratios["p"],
                                leg_factor(vcm, vcm + v, shape) / leg_factor(vcm - v, vcm, shape) - ratios["n"]])
 
-    if fitted:
-        x, error = _least_squares(residual, start, low, high)
-        legs.update(shares(x))
-    else:
-        error = residual([])
+    if not fitted:
+        return dict(legs, leg_rms_pct=0.0, fitted=fitted)
+
+    # A gate left out is judged by the residual of the whole law alone.
+    x, error = _least_squares(residual, start, low, high)
+    legs.update(shares(x))
+    error = np.concatenate([part for gate, part in zip("pn", np.split(error, 2)) if gate in fitted])
     rms = float(np.sqrt(np.mean(error**2)))
     if rms > LEG_RMS:
         raise MeasurementError(f"legs: residual {100 * rms:.2f} % of the factor, over {100 * LEG_RMS:g} %")

@@ -124,6 +124,16 @@ def test_law_compression_on_one_input_only(squeezed, flat):
     assert close(abs(float(fit.ota_current(*other, result))), down, 0.005)
 
 
+@pytest.mark.parametrize("depth, fitted", [(0.0095, []), (0.02, ["n", "p"])])
+def test_law_squeeze_near_the_floor(depth, fitted):
+    # under the floor the factor is left out and the law alone holds the residual
+    ota = dict(SF_DIV1, depth_p=depth, depth_n=depth)
+    result = fit.fit_ota_law(*sweeps(ota), VCM)
+    assert sorted(result["fitted"]) == fitted
+    assert result["squeeze_p_pct"] < 100 * fit.LEG_FLOOR if not fitted else close(result["depth_p"], depth, 0.05)
+    assert law_error(result, ota) < 0.01
+
+
 def test_law_refuses_swapped_inputs():
     # the inp sweep given for the inn sweep puts the squeeze on the halves
     # with the driven gate low, which the law cannot make
