@@ -95,10 +95,12 @@ kink: build/xschem/bias_tree.spice build/xschem/ota_core.spice build/xschem/mirr
 	$(PYTHON) sweeps/pfet_kink.py
 
 # shortest bench of each block at the crossings, outside CI, on the extracted
-# core and again on the schematic
-crossings: netlists layout
+# core and again on the schematic, then the model bench and an overload tone
+# on the extracted core
+crossings: netlists layout model
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
+	$(PYTHON) sweeps/crossings.py --model
 
 # envelope against tone frequency and amplitude on the model, outside CI,
 # with transistor runs at tt to compare
