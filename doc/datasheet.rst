@@ -225,8 +225,8 @@ at commit 517dff8, which has the same circuit as 12173b5).
 5.1 Release against amplitude and envelope against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model records (``make model-records`` at commit 0fc072f, which has the same circuit
-as 12173b5) run the model channel with the parameters that the model bench fitted in the
+The model records (``make model-records`` at commit 797e3ed, which has the same circuit
+as 12173b5 and the model law of section 8) run the model channel with the parameters that the model bench fitted in the
 same run. Each record first compares the model with transistor runs at tt (extracted).
 The model agrees within 6.5 % in rise, release, rejection and the bp swing at 250 mV,
 but it gives 4.26 mV of ripple and 2.28 ms of attack at 1 kHz and 100 mV, 13.6 % and
@@ -244,10 +244,10 @@ amplitude (mV)  rise (mV)  release (ms)  release, transistors    attack (ms)
                                                                  wider than the band)
 50              46.77      8.18                                  3.24
 75              70.87      13.26                                 3.23
-100             94.93      18.32         18.11 (burst bench)     2.96 (transistors)
-150             141.62     28.13                                 2.27
-200             182.10     36.63                                 2.26
-250             212.11     42.91         43.09 (burst_tone.sp)   2.25 (transistors)
+100             94.94      18.32         18.11 (burst bench)     2.96 (transistors)
+150             141.65     28.14                                 2.27
+200             182.14     36.63                                 2.26
+250             212.15     42.92         43.09 (burst_tone.sp)   2.25 (transistors)
 ==============  =========  ============  ======================  ====================
 
 The release passes the 30 ms of the envelope_release row, which holds the 100 mV tone,
@@ -257,14 +257,16 @@ between 150 and 200 mV. At 25 mV the ripple (3.97 mV) is wider than the 10 % ban
 The envelope against tone frequency, 31 points from 100 Hz to 10 kHz at 100 mV, is
 plotted below for the three corners on the model, with the transistor points of the
 burst bench at tt (doc/records/envelope_frequency.txt). The band where the rise stays
-within 10 dB of the rise at 1 kHz is given in the table.
+within 10 dB of the rise at 1 kHz is given in the table. The plot was drawn from the
+records of commit 0fc072f, before the leg factors of section 8, which moved no point of
+the table by more than 0.13 mV.
 
 =========  ==================  ================  =================  ==================
 corner     greatest rise (mV)  at (Hz)           rise at 1 kHz      -10 dB band (Hz)
 =========  ==================  ================  =================  ==================
-tt         94.93               1000              94.93              475 to 1852
-slow_cold  94.16               858               73.89              335 to 1827
-fast_hot   94.19               1166              85.33              515 to 2311
+tt         94.94               1000              94.94              475 to 1852
+slow_cold  94.16               858               73.81              334 to 1827
+fast_hot   94.20               1166              85.30              515 to 2311
 =========  ==================  ================  =================  ==================
 
 .. image:: envelope_frequency.png
@@ -420,10 +422,14 @@ in ``model/duiband_model.spice``. Its laws are the following.
      - law
      - parameters
    * - OTA
-     - i = imax tanh(p(vx) / imax) with p(v) = gm0 v + a3 v^3 + a5 v^5, where vx is the
-       input difference through one pole at fp. Each half of the output current is cut
-       off as out nears vss or vdd, and g_out acts about v0.
-     - gm0, a3, a5, imax, fp, gout, v0, vlo, vhi, cin, cout
+     - i = k imax tanh(p(vx) / imax), where vx is the input difference through one pole at
+       fp and p(v) = gm0 (v + (c^2 - 2b) v^3 / 3 + b^2 v^5 / 5), whose slope
+       gm0 ((1 - b v^2)^2 + (c v)^2) cannot change sign. k is the product of one leg
+       factor for each gate, 1 - depth (1 + tanh((v_gate - knee) / width)) / 2, taken
+       relative to its value at vcm. The source half is (k imax + i) / 2 and the sink half
+       (k imax - i) / 2, each cut off as out nears vdd or vss, and g_out acts about v0.
+     - gm0, b, c, imax, depth, knee and width of each gate, fp, gout, v0, vlo, vhi, cin,
+       cout
    * - rectifier
      - i = i0 (exp((v_a - m v_c) / (n U_T)) - exp((1 - m) v_a / (n U_T))), gate and drain
        a, source c, body at vss
@@ -438,54 +444,74 @@ in ``model/duiband_model.spice``. Its laws are the following.
 
 The model bench (``python3 -m duiband.model_bench``) fits every parameter at each corner
 from block runs of the same netlist, then runs the ac testbench on the transistors and on
-the model, and the peak detector alone on both. The fitted parameters of the OTAs follow
-(sign-off run at commit 12173b5, extracted, ``spec/model/CORNER/command.log``).
+the model, and the peak detector alone on both. Each OTA is swept twice over +-0.6 V,
+once with inp driven and inn at vcm and once the other way round. gm0 is the slope at
+zero and imax the plateau on the side where the driven gate goes down. b and c are fitted
+in the atanh domain on those halves. The halves where the driven gate goes up give each
+gate's leg factor, which is left at 1 when its gate loses under 1 % of the plateau.
+Driven 0.6 V above vcm, a gate lifts its pair source toward vdd and squeezes its leg out
+of saturation, so the compression follows the level of each gate and not the sign of
+v_d. The fitted parameters of the OTAs follow (``signoff sim signoff/duiband.toml model
+--corner C`` at commit 9ab93b1, extracted, ``command.log``).
 
 =======================  ======  ======  =========  ========
 parameter                unit    tt      slow_cold  fast_hot
 =======================  ======  ======  =========  ========
-ota_div1 gm0             nS      109.92  104.37     113.77
-ota_div1 a3              nA/V^3  302.5   334.1      261.7
-ota_div1 a5              nA/V^5  581.3   822.6      381.9
-ota_div1 imax            nA      39.89   35.36      45.44
+ota_div1 gm0             nS      109.92  104.38     113.78
+ota_div1 b               1/V^2   5.062   6.471      4.141
+ota_div1 c               1/V     4.295   4.647      3.896
+ota_div1 imax            nA      39.91   36.31      45.46
+ota_div1 squeeze, 0.6 V  %       0.12    5.22       0.08
+ota_div1 leg depth       %       none    5.19       none
+ota_div1 leg knee        V       none    0.641      none
+ota_div1 leg width       mV      none    86.9       none
 ota_div1 fp              kHz     173.9   165.4      181.6
 ota_div1 gout            nS      0.1879  0.1777     0.2038
 ota_div1 v0              V       0.783   0.641      0.893
-ota_div1 vlo             mV      29.1    27.6       32.7
-ota_div1 vhi             mV      24.0    23.3       26.2
+ota_div1 vlo             mV      29.1    26.9       32.7
+ota_div1 vhi             mV      24.0    22.7       26.2
 ota_div1 cin             fF      155.3   160.5      150.5
 ota_div1 cout            fF      24.3    25.0       24.1
-ota_div1 law fit, rms    %       0.26    1.42       0.26
-ota_div1 rail fit, peak  %       2.51    3.45       2.85
+ota_div1 law fit, rms    %       0.30    0.26       0.28
+ota_div1 rail fit, peak  %       2.49    2.33       2.84
 ota_div2 gm0             nS      54.97   52.17      56.92
-ota_div2 a3              nA/V^3  152.3   166.3      132.3
-ota_div2 a5              nA/V^5  280.1   421.0      178.6
-ota_div2 imax            nA      19.95   17.68      22.74
+ota_div2 b               1/V^2   5.011   6.322      3.836
+ota_div2 c               1/V     4.287   4.625      3.836
+ota_div2 imax            nA      19.96   18.16      22.75
+ota_div2 squeeze, 0.6 V  %       0.12    5.22       0.08
+ota_div2 leg depth       %       none    5.19       none
 ota_div2 fp              kHz     140.1   133.0      147.0
 ota_div2 gout            nS      0.1409  0.1331     0.1506
 ota_div2 v0              V       0.792   0.649      0.908
-ota_div2 vlo             mV      28.0    26.6       31.6
-ota_div2 vhi             mV      23.7    23.0       25.8
+ota_div2 vlo             mV      28.0    25.9       31.5
+ota_div2 vhi             mV      23.7    22.4       25.8
 ota_div2 cin             fF      155.3   160.5      150.5
 ota_div2 cout            fF      15.1    15.7       14.6
-ota_div2 law fit, rms    %       0.35    1.37       0.39
-ota_div2 rail fit, peak  %       2.32    3.21       2.86
+ota_div2 law fit, rms    %       0.40    0.31       0.41
+ota_div2 rail fit, peak  %       2.29    1.94       2.85
 ota_div4 gm0             nS      27.48   26.09      28.44
-ota_div4 a3              nA/V^3  75.7    83.5       65.6
-ota_div4 a5              nA/V^5  145.3   206.4      93.8
-ota_div4 imax            nA      9.97    8.84       11.36
+ota_div4 b               1/V^2   5.059   6.473      4.140
+ota_div4 c               1/V     4.295   4.648      3.895
+ota_div4 imax            nA      9.98    9.08       11.37
+ota_div4 squeeze, 0.6 V  %       0.12    5.22       0.08
+ota_div4 leg depth       %       none    5.19       none
 ota_div4 fp              kHz     140.3   133.0      147.5
 ota_div4 gout            nS      0.0485  0.0463     0.0518
 ota_div4 v0              V       0.804   0.656      0.925
-ota_div4 vlo             mV      27.7    26.3       31.1
-ota_div4 vhi             mV      23.9    23.2       26.1
+ota_div4 vlo             mV      27.7    25.6       31.1
+ota_div4 vhi             mV      23.9    22.6       26.1
 ota_div4 cin             fF      155.3   160.5      150.5
 ota_div4 cout            fF      10.8    11.2       10.4
-ota_div4 law fit, rms    %       0.27    1.41       0.27
-ota_div4 rail fit, peak  %       2.25    3.21       2.80
+ota_div4 law fit, rms    %       0.31    0.26       0.30
+ota_div4 rail fit, peak  %       2.23    2.07       2.78
 =======================  ======  ======  =========  ========
 
-The rectifier, the leak and the node capacitors were fitted as follows in the same run.
+The squeeze is the same at inp and inn within 0.02 %, and ota_div2 and ota_div4 take
+the knee and width of ota_div1 within 1 mV. The squeeze reaches 11.4 % at sf, 1.62 V and
+0 C, where the former law, with one plateau for each sign of v_d, could not be fitted
+(section 8.1).
+
+The rectifier, the leak and the node capacitors were fitted as follows in the same runs.
 
 ==========================  ====  ======  =========  ========
 parameter                   unit  tt      slow_cold  fast_hot
@@ -506,7 +532,7 @@ MIM unit, 24.54 um          fF    1219.2  1369.9     1076.8
 MIM unit, 14.02 um          fF    401.6   453.8      352.6
 ==========================  ====  ======  =========  ========
 
-The model agrees with the transistors as follows. c_bp_pf and c_lp_pf are the model's
+The model agrees with the transistors as follows, in the same runs. c_bp_pf and c_lp_pf are the model's
 total capacitance on bp and lp, and c_from_f0_pf is Gm / (2 pi f0) of ota_div2 with the
 transistor run's f0.
 
@@ -518,9 +544,9 @@ f0, model              Hz    966.5  818.8      1129.6    750 to 1250
 f0_err_pct             %     0.79   0.71       0.81      5 at most
 Q, transistors               2.050  2.036      2.061
 Q, model                     2.015  2.006      2.018     1.6 to 2.4
-q_err_pct              %     1.73   1.45       2.06      5 at most
+q_err_pct              %     1.73   1.43       2.06      5 at most
 env rise, transistors  mV    94.86  94.32      95.10
-env rise, model        mV    95.02  94.52      95.21
+env rise, model        mV    95.02  94.51      95.21
 env_err_pct            %     0.17   0.20       0.12      10 at most
 c_bp_pf                pF    9.037  10.109     8.024
 c_lp_pf                pF    9.106  10.219     8.055
@@ -529,9 +555,24 @@ c_from_f0_pf           pF    8.980  10.069     7.954
 =====================  ====  =====  =========  ========  ===========
 
 The model's f0 is 0.7 to 0.8 % low, close to the 0.9 to 1.1 % by which its mean node
-capacitance exceeds c_from_f0_pf. Its Q is 1.5 to 2.1 % low. The model's own f0 and Q
+capacitance exceeds c_from_f0_pf. Its Q is 1.4 to 2.1 % low. The model's own f0 and Q
 are also held to the limits of the transistor channel, so a slip that moves both views
 together is caught (section 11).
+
+8.1 Model over the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs the model bench at the ten crossings of section 7 and keeps the
+result in doc/records/model_crossings.txt (commit 7fd2d12, extracted). Every model row
+is met at every crossing. f0 agrees within 0.64 to 0.89 %, Q within 1.40 to 2.28 % and
+the envelope rise of the peak detector within 0.11 to 0.19 %. The squeeze of a gate
+driven 0.6 V above vcm is largest at sf, 1.62 V and 0 C (11.4 %), where the former law
+failed to fit (doc/failures.rst, entry 18).
+
+The same record compares a 250 mV, 1 kHz tone at sf, 1.62 V and 0 C, transistors against
+the model. The rise, attack and release agree within 1.8 % and the extremes of bp within
+1.9 % of the swing. The model's ripple is 3.54 mV against 6.44 mV, 44.9 % short, so the
+ripple is taken from the transistors alone (section 5.1).
 
 9. Overload
 -----------

@@ -285,3 +285,34 @@ model ends it one period early.
 
 Fix: none in the model. The datasheet takes the transistor figures of ripple and attack,
 and the burst bench holds both at every corner.
+
+At the 250 mV, 1 kHz tone the shortfall grows. At sf, 1.62 V and 0 C the model gives
+3.54 mV of ripple against 6.44 mV on transistors, 44.9 % short, while rise, attack and
+release agree within 1.8 % (doc/records/model_crossings.txt, commit 7fd2d12, extracted).
+The record lists it as a miss.
+
+18. The OTA law could not be fitted at sf, 1.62 V and 0 C
+---------------------------------------------------------
+
+The model bench at sf, 1.62 V, 0 C, high R and C stopped with "fitted p(v) is not
+monotonic". The plateaus of ota_div1 were 36.3 and 32.2 nA, and the atanh-domain fit gave
+a3 = +622 nA/V^3 and a5 = -2098 nA/V^5 (model bench at commit f7fb0a1, extracted).
+
+Cause: the block sweep drove inp alone. At inp = vcm + 0.6 V the pair source rises toward
+vdd and squeezes the leg on that side out of saturation, so the short plateau belongs to
+the level of the driven gate and not to the sign of v_d. An odd law with one plateau has
+to fold to follow it. In the channel OTA_Q and OTA_FB take their signal on inn and the
+peak OTA moves both inputs, so a plateau for each sign would also compress the wrong half.
+With two plateaus, the output halves 0.5 imax (1 +- t) would change imax at p = 0, and
+with rect held at vss the current would jump by about 2 nA as bp - env crossed zero.
+
+Fix: p is built so that its slope is a sum of squares and cannot fold. A leg factor of
+each gate's level, fitted from an inp-driven and an inn-driven sweep, carries the squeeze,
+and both output halves are built about one standing current k imax. The model bench now
+fits at all ten crossings and meets every model row there (doc/records/model_crossings.txt,
+commit 7fd2d12), and its figures at the CI corners moved by at most 0.02 points. Two
+mistakes were met while the fit was built, each caught before it was committed: the inn
+ratio was inverted, which drove its depth to the bound, and the c = 0 edge of the p fit
+had wrong coefficients, which a synthetic test showed. A gate with no fitted factor was at
+first judged against the 0.5 % leg residual, which a squeeze of 0.9 % could fail, so only
+fitted gates are now judged by it.

@@ -174,7 +174,7 @@ capacitors, rectifier, hold capacitor and leak as `spice/` wires the transistors
 
 | block | law | fitted from (block runs at the corner) |
 |---|---|---|
-| OTA, divide by 1, 2 and 4 | imax tanh(p(vd) / imax), p odd to the fifth power with slope Gm0 at zero, one pole, g_out, C_in and C_out, each output half cut off as 1 - exp(-x/V) at its rail | +-0.6 V input ramp, output ramp from 0 V to vdd, five-point g_out sweep, AC at 1 kHz |
+| OTA, divide by 1, 2 and 4 | k imax tanh(p(vd) / imax), p odd to the fifth power with a slope that cannot change sign, k a leg factor of each gate's level, halves (k imax +- i) / 2 each cut off as 1 - exp(-x/V) at its rail, one pole, g_out, C_in and C_out | +-0.6 V ramps of inp and of inn, output ramp from 0 V to vdd, five-point g_out sweep, AC at 1 kHz |
 | node capacitors | ideal C | every cap_mim_m3_1 size simulated and counted by its instances, wire loads of the netlist |
 | rectifier | weak-inversion NMOS, forward minus reverse term | DC sweeps of peak_hold's rectifier at four env levels |
 | hold and leak | ideal C, il tanh(v / vl) + gl v | peak_hold with rect at vss, env from 0 to 0.75 V |
@@ -184,7 +184,9 @@ corner's header and netlist, so the extracted core is in them, fits the paramete
 simulates the model channel and the transistor channel with the same AC deck, and the
 peak detector alone on a 5 ms, 1 kHz tone in both views. A fit at its bound or over its
 stated residual fails the bench. The table gives its figures in the run of commit
-12173b5.
+12173b5. The law of each OTA gained its leg factors afterwards (doc/failures.rst, entry
+18), which moved no figure of the table by more than 0.02 points (`signoff sim
+signoff/duiband.toml model --corner C` at commit 9ab93b1).
 
 | corner | f0, extracted / model | Q, extracted / model | env rise, extracted / model | C at bp and lp, model | Gm / (2 pi f0), extracted |
 |---|---|---|---|---|---|
@@ -193,11 +195,18 @@ stated residual fails the bench. The table gives its figures in the run of commi
 | fast_hot | 1138.9 / 1129.6 Hz | 2.061 / 2.018 | 95.10 / 95.21 mV | 8.024 and 8.055 pF | 7.954 pF |
 
 The model's node capacitance is about 1 % above what the transistors' f0 implies, so its
-f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.5 to 2.1 % low. Over a 20 ms burst at
+f0 is 0.7 to 0.8 % low at every corner. Its Q is 1.4 to 2.1 % low. Over a 20 ms burst at
 tt its rise, release and rejection agree with the extracted transistors within 6.5 %
-(doc/records/envelope_amplitude.txt, commit 0fc072f), but its
+(doc/records/envelope_amplitude.txt, commit 797e3ed), but its
 ripple and attack are 13.6 and 23.2 % short (doc/failures.rst, entry 17), so the
 datasheet gives those two from the transistors alone.
+
+`make crossings` also runs the model bench at the ten crossings of section 5
+(doc/records/model_crossings.txt, commit 7fd2d12, extracted). Every model row is met at
+every crossing, with f0 within 0.89 % and Q within 2.28 % of the transistors. A 250 mV,
+1 kHz tone at sf, 1.62 V and 0 C agrees within 1.9 % in rise, attack, release and the
+extremes of bp, but the model's ripple is 44.9 % short there, and the record lists it as
+a miss.
 
 `make model-records` runs the model over tone frequency and amplitude, and
 doc/records/envelope_frequency.txt and envelope_amplitude.txt keep the results beside
