@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,8 +11,10 @@ import numpy as np
 
 from duiband import MeasurementError
 from duiband.ac import centre_and_q
+from duiband.bank import post_bank_ac, post_bank_noise, post_bank_startup
 from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
+from duiband.noise import CONTRIBUTORS, integrated_noise
 from duiband.settle import (attack_time, envelope_response, envelope_ripple, level,
                             rejection_db, settle_time, startup_time, step_overshoot)
 from duiband.waveform import check_span, read_table
@@ -134,28 +135,9 @@ def post_peak_step(folder, out):
 
 
 def post_noise(folder, out):
-    path = folder / "noise.txt"
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()] \
-        if path.is_file() else []
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasurementError(f"{path}: expected a header and one row of integrated noise")
-    try:
-        values = dict(zip(lines[0], (float(value) for value in lines[1])))
-    except ValueError:
-        raise MeasurementError(f"{path}: not a number in the row")
-    total = values.get("onoise_total")
-    if total is None:
-        raise MeasurementError(f"{path}: no onoise_total")
-
-    # ngspice names a device's share onoise_total.DEVICE (onoise_total_DEVICE for
-    # resistors) and its parts DEVICE.id, DEVICE.1overf and so on, so a total is
-    # a name that extends no other name
-    names = [name for name in values if re.match(r"onoise_total[._]", name)]
-    devices = {name[len("onoise_total") + 1:]: values[name] for name in names
-               if not any(name.startswith(other + ".") or name.startswith(other + "_")
-                          for other in names if other != name)}
+    total, devices = integrated_noise(folder / "noise.txt")
     out.add("vn_uvrms", 1e6 * total)
-    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:6]:
+    for name, value in devices[:CONTRIBUTORS]:
         out.note(f"contributor {name}: {1e6 * value:.1f} uV rms")
 
 
@@ -180,6 +162,9 @@ BENCHES = {
     "peak_step": post_peak_step,
     "noise": post_noise,
     "headroom": post_headroom,
+    "bank_ac": post_bank_ac,
+    "bank_startup": post_bank_startup,
+    "bank_noise": post_bank_noise,
 }
 
 

@@ -208,6 +208,66 @@ def peak_step_cases():
     write("peak_step_9p5pct", "peak_step.txt", {"time": time, "v(env)": env})
 
 
+# ---------------------------------------------------------------- bank
+BANK = ("500", "1k", "2k")
+
+
+def bank_ac_cases():
+    # the sweep of the bank's AC deck, 40 points a decade from 50 Hz
+    frequency = 50 * 10 ** (np.arange(105) / 40)
+    op = {"a": [1.0]}
+    for number, channel in enumerate(BANK):
+        op[f"v(bp_{channel})"] = [VCM + 0.001 * (2 + number)]
+        op[f"v(lp_{channel})"] = [VCM - 0.001 * (5 + number)]
+        op[f"v(env_{channel})"] = [VCM + 0.001 * (20 + number)]
+    op["v(vcm)"] = [VCM]
+
+    def channels(*centres, q=2.0):
+        return {"frequency": frequency, **{f"bp_{channel}_mag": bandpass(frequency, f0, q)
+                                           for channel, f0 in zip(BANK, centres)}}
+
+    write("bank_ac_octave", "ac.txt", channels(500, 1000, 2000))
+    write("bank_ac_octave", "op.txt", op)
+
+    # one crossing lower than the other, the deeper dip once below and once above 1 kHz
+    write("bank_ac_low_dip", "ac.txt", channels(460, 1000, 2000))
+    write("bank_ac_low_dip", "op.txt", op)
+    write("bank_ac_high_dip", "ac.txt", channels(500, 1000, 2200))
+    write("bank_ac_high_dip", "op.txt", op)
+
+    # magnitudes written in dB where ratios belong
+    decibels = channels(500, 1000, 2000)
+    for channel in BANK:
+        decibels[f"bp_{channel}_mag"] = 20 * np.log10(decibels[f"bp_{channel}_mag"])
+    write("bank_ac_decibels", "ac.txt", decibels)
+    write("bank_ac_decibels", "op.txt", op)
+
+    # the sweep stops at 1.5 kHz
+    short = {name: values[frequency <= 1.5e3] for name, values in channels(500, 1000, 2000).items()}
+    write("bank_ac_truncated", "ac.txt", short)
+    write("bank_ac_truncated", "op.txt", op)
+
+    # ch2k's loop latched with lp at the top of its window
+    write("bank_ac_latched", "ac.txt", channels(500, 1000, 2000))
+    write("bank_ac_latched", "op.txt", dict(op, **{"v(lp_2k)": [1.62]}))
+
+
+def bank_startup_cases():
+    time = np.linspace(0, 6e-3, 601)
+    late = np.clip(time - 100e-6, 0, None)
+    columns = {"time": time}
+    # every tap settles as 10 nA (1 - e^(-t'/tau)), the slowest is OTA_Q of ch2k
+    for number, channel in enumerate(BANK):
+        for ota in ("in", "q", "fb", "i", "pk"):
+            tau = 0.4e-3 if (channel, ota) == ("2k", "q") else 0.1e-3 + 0.02e-3 * number
+            columns[f"i(vtap_{ota}_{channel})"] = 10e-9 * (1 - np.exp(-late / tau))
+    write("bank_startup_1p2ms", "bank_startup.txt", columns)
+
+    cut = time <= 3e-3
+    write("bank_startup_truncated", "bank_startup.txt",
+          {name: values[cut] for name, values in columns.items()})
+
+
 if __name__ == "__main__":
     ac_cases()
     gm_cases()
@@ -216,3 +276,5 @@ if __name__ == "__main__":
     ringdown_cases()
     startup_cases()
     peak_step_cases()
+    bank_ac_cases()
+    bank_startup_cases()
