@@ -16,6 +16,7 @@ from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
 from duiband.settle import (attack_time, envelope_response, envelope_ripple, level,
                             rejection_db, settle_time, startup_time, step_overshoot)
+from duiband.tones import BENCHES as BANK_BENCHES
 from duiband.waveform import check_span, read_table
 
 # ---------------------------------------------------------------- bench timing
@@ -180,6 +181,7 @@ BENCHES = {
     "peak_step": post_peak_step,
     "noise": post_noise,
     "headroom": post_headroom,
+    **BANK_BENCHES,
 }
 
 

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* bank_tone_4k.sp
+* Bank at 4 kHz, two octaves over ch1k
+* ------------------------------------------------------------------------------
+
+.include bank_tone.spice
+
+.param ftone   = 4k
+.param periods = 80
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 80 periods of tone
+tran 5u 21m
+wrdata tone_4k.txt v(env_500) v(env_1k) v(env_2k)
+
+* ch1k's own 20 ms tone, from the operating point again
+alterparam ftone = 1k
+alterparam periods = 20
+reset
+tran 20u 21m
+wrdata centre_1k.txt v(env_1k)
+.endc
+
+.end
