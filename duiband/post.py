@@ -17,6 +17,7 @@ from duiband.hd3 import harmonic_dbc
 from duiband.noise import CONTRIBUTORS, integrated_noise
 from duiband.settle import (attack_time, envelope_response, envelope_ripple, level,
                             rejection_db, settle_time, startup_time, step_overshoot)
+from duiband.tones import BENCHES as BANK_BENCHES
 from duiband.waveform import check_span, read_table
 
 # ---------------------------------------------------------------- bench timing
@@ -165,6 +166,7 @@ BENCHES = {
     "bank_ac": post_bank_ac,
     "bank_startup": post_bank_startup,
     "bank_noise": post_bank_noise,
+    **BANK_BENCHES,
 }
 
 
