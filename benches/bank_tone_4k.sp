@@ -13,8 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 80 periods of tone
-tran 5u 21m
+* 80 periods of tone, 25 points a period, as duiband's 4 kHz burst: only env is measured
+tran 5u 21m 0 10u
 wrdata tone_4k.txt v(env_500) v(env_1k) v(env_2k)
 
 * ch1k's own 20 ms tone, from the operating point again

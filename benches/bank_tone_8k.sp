@@ -13,8 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 160 periods of tone
-tran 2.5u 21m
+* 160 periods of tone, 25 points a period: only env is measured
+tran 2.5u 21m 0 5u
 wrdata tone_8k.txt v(env_500) v(env_1k) v(env_2k)
 
 * ch2k's own 20 ms tone, from the operating point again

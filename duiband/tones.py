@@ -9,8 +9,8 @@ import numpy as np
 
 from duiband import MeasurementError
 from duiband.hd3 import harmonic_dbc
-from duiband.settle import (FLOOR, attack_time, envelope_response, envelope_ripple, level,
-                            rejection_db, settle_time)
+from duiband.settle import (FLOOR, attack_time, envelope_response, envelope_ripple, extremes,
+                            level, rejection_db, settle_time)
 from duiband.waveform import check_span, read_table
 
 # ---------------------------------------------------------------- bench timing
@@ -42,6 +42,10 @@ OVERLOAD_TONE   = 1e3
 OVERLOAD_SETTLE = 10e-3
 OVERLOAD_LENGTH = 20e-3
 COUPLED_TAPS = [f"{ota}_{channel}" for channel in ("500", "2k") for ota in ("in", "q", "fb", "i", "pk")]
+# The tone must reach ch1k, or an unchanged tap proves nothing: 250 mV through
+# the channel's unit gain at its centre, less its compression, is well over
+# the 100 mV of the tone benches.
+OVERLOAD_SWING_LEAST = 0.1
 
 
 def tone_periods(frequency):
@@ -194,9 +198,15 @@ def tap_shifts(time, currents, idle_window, tone_window):
 def post_bank_overload(folder, out):
     path = folder / "overload.txt"
     columns = [f"i(vtap_{tap})" for tap in COUPLED_TAPS]
-    time, *currents = read_table(path, ["time"] + columns)
+    time, bp, *currents = read_table(path, ["time", "v(bp_1k)"] + columns)
     end = TONE_START + OVERLOAD_LENGTH
     check_span(path, time, 0.0, end, "time")
+    low, high = extremes(time, bp, TONE_START + OVERLOAD_SETTLE, end)
+    swing = (high - low) / 2
+    out.note(f"bp_1k swings {1e3 * swing:.1f} mV peak over the last 10 ms of the tone")
+    if swing < OVERLOAD_SWING_LEAST:
+        raise MeasurementError(f"bp_1k swings {1e3 * swing:.3g} mV peak during the tone, under "
+                               f"{1e3 * OVERLOAD_SWING_LEAST:g} mV, so the tone did not reach the bank")
     shifts = tap_shifts(time, currents, (TONE_START - IDLE_WINDOW, TONE_START),
                         (TONE_START + OVERLOAD_SETTLE, end))
     out.add("tap_shift_pct", max(abs(shift) for _, _, shift in shifts))

@@ -18,13 +18,20 @@ HOLD_UNITS = 4
 
 # The leak scales with the channel's centre frequency, so ripple, attack and
 # release are the same in periods of each channel. The stack current falls
-# about as 1/units in the kit models.
+# about as 1/units in the kit models. The junctions of a long stack of W=2
+# units leak 13 pA at 70 C (sweeps/leak_stack.py), so the 500 Hz stack is
+# made of W=1 units, half the length for the same channel current and a
+# quarter of the junction area.
 CELLS = {
-    "peak_hold": dict(units=30, centre="1 kHz", note="50 pA at tt. 25 units give 60 pA in the kit models,\n"
-                                                     "not the 1/200 that the W/L ratio suggests"),
-    "peak_hold_500": dict(units=60, centre="500 Hz", note="half the leak of the 1 kHz channel"),
-    "peak_hold_2k": dict(units=18, centre="2 kHz", note="near twice the leak of the 1 kHz channel, less\n"
-                                                        "the discharge of env that is not the stack"),
+    "peak_hold": dict(units=30, leak=LEAK, centre="1 kHz",
+                      note="50 pA at tt. 25 units give 60 pA in the kit models,\n"
+                           "not the 1/200 that the W/L ratio suggests"),
+    "peak_hold_500": dict(units=36, leak=(1, 8), centre="500 Hz",
+                          note="W=1 units, 28 pA at fast_hot, 0.45 of the 1 kHz leak,\n"
+                               "for ripple under 7 % of the rise at 70 C"),
+    "peak_hold_2k": dict(units=18, leak=LEAK, centre="2 kHz",
+                         note="near twice the leak of the 1 kHz channel, less\n"
+                              "the discharge of env that is not the stack"),
 }
 
 
@@ -53,10 +60,11 @@ def build(cell):
         column, row = divmod(unit, LEAK_ROWS)
         drain = "env" if unit == 0 else f"leak{unit}"
         source = "vss" if unit == units - 1 else f"leak{unit + 1}"
-        sheet.fet("nfet_01v8", 160 + 240 * column, -700 + 140 * row, drain, "vbn", source, "vss", *LEAK,
+        sheet.fet("nfet_01v8", 160 + 240 * column, -700 + 140 * row, drain, "vbn", source, "vss", *plan["leak"],
                   name=f"M{unit + 2}")
     sheet.text(200 + 240 * -(-units // LEAK_ROWS), -700,
-               f"leak sink, {units} bias diode units in series, gates at vbn,\n{plan['note']}")
+               f"leak sink, {units} {'bias diode units' if plan['leak'] == LEAK else 'units of L=8'} "
+               f"in series, gates at vbn,\n{plan['note']}")
     return sheet
 
 

@@ -268,6 +268,92 @@ def bank_startup_cases():
           {name: values[cut] for name, values in columns.items()})
 
 
+def bank_tone_cases():
+    # ch500's own tone, ten periods of 500 Hz from 1 ms, then 80 ms of tail
+    time = np.linspace(0, 101e-3, 2526)
+    idle = VCM + 0.015
+    on = (time >= 1e-3) & (time <= 21e-3)
+    # 90 mV with a 6 ms attack and 1.5 mV of ripple, then a linear release at
+    # 3 V/s, 28.3 ms or 14.2 periods to within 5 mV of idle
+    env_500 = rippled_envelope(time, idle, 0.090, 0.0015, 6e-3, frequency=500.0, tone_end=21e-3, leak=3.0)
+    bp = np.full_like(time, VCM)
+    phase = 2 * np.pi * 500.0 * (time[on] - 1e-3)
+    # third harmonic 40 dB under the fundamental
+    bp[on] += 0.12 * np.sin(phase) + 0.0012 * np.sin(3 * phase)
+    columns = {"time": time,
+               "v(env_500)": env_500,
+               # the other two channels without ripple, 30 and 8 mV at the end of the tone
+               "v(env_1k)": rippled_envelope(time, idle, 0.030, 0.0, 2e-3, frequency=500.0,
+                                             tone_end=21e-3, leak=3.0),
+               "v(env_2k)": rippled_envelope(time, idle, 0.008, 0.0, 2e-3, frequency=500.0,
+                                             tone_end=21e-3, leak=3.0),
+               "v(bp_500)": bp}
+    # ch2k's own 20 ms tone, from the operating point again, rising 80 mV
+    centre_time = np.linspace(0, 21e-3, 2101)
+    centre = {"time": centre_time,
+              "v(env_2k)": rippled_envelope(centre_time, idle, 0.080, 0.001, 2e-3, frequency=2e3, tone_end=21e-3)}
+    write("bank_tone_500_known", "tone_500.txt", columns)
+    write("bank_tone_500_known", "centre_2k.txt", centre)
+
+    # the same envelope of ch500 mirrored about idle, so it falls during the tone
+    write("bank_tone_500_falling", "tone_500.txt", dict(columns, **{"v(env_500)": 2 * idle - env_500}))
+    write("bank_tone_500_falling", "centre_2k.txt", centre)
+
+    # the run stops 60 ms in, before the 40 periods of tail
+    cut = time <= 60e-3
+    write("bank_tone_500_truncated", "tone_500.txt", {name: values[cut] for name, values in columns.items()})
+    write("bank_tone_500_truncated", "centre_2k.txt", centre)
+
+
+def bank_step_cases():
+    time = np.linspace(0, 26e-3, 1301)
+    after = time > 1e-3
+    columns = {"time": time}
+    # bp of each channel decays as 40 mV e^(-t/tau) onto a level 2 mV off
+    # vcm: tau ln(40) to within 1 mV, 7.38, 3.69 and 1.84 ms
+    for channel, tau in zip(BANK, (2e-3, 1e-3, 0.5e-3)):
+        bp = np.full_like(time, VCM)
+        bp[after] = VCM + 0.002 + 0.04 * np.exp(-(time[after] - 1e-3) / tau)
+        lp = np.full_like(time, VCM - 0.004)
+        lp[after] = VCM + 0.050 - 0.054 * np.exp(-(time[after] - 1e-3) / tau)
+        columns[f"v(bp_{channel})"] = bp
+        columns[f"v(lp_{channel})"] = lp
+    write("bank_step_known", "step.txt", columns)
+
+    # the same step falling: the ring-down does not depend on its sign
+    falling = {name: (2 * VCM - values if name != "time" else values) for name, values in columns.items()}
+    write("bank_step_falling", "step.txt", falling)
+
+    cut = time <= 20e-3
+    write("bank_step_truncated", "step.txt", {name: values[cut] for name, values in columns.items()})
+
+
+def bank_overload_cases():
+    time = np.linspace(0, 21e-3, 1051)
+    tone = time > 1e-3
+    bp = VCM + 0.25 * np.sin(2 * np.pi * 1e3 * (time - 1e-3)) * tone
+    columns = {"time": time, "v(bp_1k)": bp}
+    taps = [f"{ota}_{channel}" for channel in ("500", "2k") for ota in ("in", "q", "fb", "i", "pk")]
+    # 10 nA idle in every tap, OTA_Q of ch2k 0.6 % down during the tone with a
+    # 1 kHz ripple of whole periods, the others 0.2 % up
+    for tap in taps:
+        current = np.full_like(time, 10e-9)
+        shift = -0.006 if tap == "q_2k" else 0.002
+        current[tone] *= 1 + shift + 0.01 * np.sin(2 * np.pi * 1e3 * (time[tone] - 1e-3))
+        columns[f"i(vtap_{tap})"] = current
+    write("bank_overload_known", "overload.txt", columns)
+
+    # the ammeters the wrong way round, so every idle current is negative
+    write("bank_overload_reversed", "overload.txt",
+          {name: (-values if name.startswith("i(") else values) for name, values in columns.items()})
+
+    # the tone did not reach the bank: bp_1k stays at its idle level
+    write("bank_overload_no_tone", "overload.txt", dict(columns, **{"v(bp_1k)": np.full_like(time, VCM)}))
+
+    cut = time <= 15e-3
+    write("bank_overload_truncated", "overload.txt", {name: values[cut] for name, values in columns.items()})
+
+
 if __name__ == "__main__":
     ac_cases()
     gm_cases()
@@ -278,3 +364,6 @@ if __name__ == "__main__":
     peak_step_cases()
     bank_ac_cases()
     bank_startup_cases()
+    bank_tone_cases()
+    bank_step_cases()
+    bank_overload_cases()
