@@ -13,7 +13,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep kink crossings model-records plots clean
+.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep kink leak-stack crossings model-records plots clean
 
 all: netlists generated model
 
@@ -93,6 +93,10 @@ ratio-sweep: build/xschem/ota_core.spice
 # g_ds kink of pfet_01v8 and the Gm cusp that it gives at zero, outside CI
 kink: build/xschem/bias_tree.spice build/xschem/ota_core.spice build/xschem/mirror_div2.spice
 	$(PYTHON) sweeps/pfet_kink.py
+
+# leak stack current against length and unit width at the bank corners, outside CI
+leak-stack: build/xschem/bias_bank.spice
+	$(PYTHON) sweeps/leak_stack.py
 
 # shortest bench of each block at the crossings, outside CI, on the extracted
 # core and again on the schematic, then the model bench and an overload tone

@@ -332,3 +332,83 @@ points, none of which fails a row.
   cascoded (R20).
 - Below 0.1 V the OTA output stage adds 65 to 105 fF to rect. The envelope rise did not
   suffer at any CI corner.
+
+6. Review of the bank plan
+--------------------------
+
+Before the three-channel bank was built, its plan (three channels an octave apart on one
+bias tree, and the model law over every crossing) was reviewed by reading and hand
+calculation on the landed sign-off data of the channel. R26 and R30 come from runs on
+the landed channel: the model bench at sf, 1.62 V, 0 C, high R and C, outside CI; a DC
+sweep of one pfet_01v8 and a gm sweep in 0.1 mV steps at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R26
+     - high
+     - The model bench fails at sf, 1.62 V, 0 C, high R and C with "fitted p(v) is not
+       monotonic". The plateaus of ota_div1 there are 36.3 and 32.2 nA, and the odd
+       law's a5 turns negative (-2098 nA/V^5). The model had been fitted only at the
+       three CI corners.
+     - The law keeps imax tanh(p/imax) with a p whose slope is a sum of squares, so it
+       cannot fold, and `make crossings` runs the model bench at all ten crossings.
+     - doc/records/model_crossings.txt (`sweeps/crossings.py --model`, commit 7fd2d12,
+       extracted core): every model row met at all ten crossings, f0 within 0.64 to
+       0.89 %, Q within 1.40 to 2.28 %, envelope within 0.11 to 0.19 %.
+   * - R27
+     - high
+     - ch500 with duiband's leak scaled by its f0 alone ripples about 8.5 mV on an 86 mV
+       rise at fast_hot, inside 0.1 mV of the attack's 10 % band, and with a leak that
+       is nearly constant, ripple times release is T times the rise (190 mV ms at
+       500 Hz), so no one leak meets ripple, attack and a 30 ms release with margin.
+     - Constant-Q envelopes: each leak scales with its channel's f0, the release row is
+       30 periods of the centre, and ripple is held under 7 % of the rise. The discharge
+       of env that is not the stack was measured first (bank_leak.sp, 2.5 pA at
+       fast_hot). A stack of W=2 units then leaked 13 pA through its own junctions at
+       70 C, so ch500's stack is 36 units of W=1 (doc/failures.rst, entry 19).
+     - bank tone benches at the three corners, ripple, attack and release of each
+       channel (README, section 7).
+   * - R28
+     - medium
+     - The short plateau of R26 is a leg squeezed by the driven gate, not a property of
+       the sign of v_d. OTA_Q and OTA_FB take their signal on inn and the peak OTA
+       moves both inputs, so one plateau for each sign compresses the wrong half and
+       mirrors the 250 mV overload at low supply, while an AC-only check still passes.
+     - A leg factor of each gate's level, fitted from an inp-driven and an inn-driven
+       block sweep; a 250 mV, 1 kHz tone compared with the transistors at sf, 1.62 V,
+       0 C.
+     - tests/test_fit.py (compression on one input only, swapped inputs refused);
+       doc/records/model_crossings.txt at commit 7fd2d12: rise -1.8 %, attack +0.3 %,
+       release -0.6 %, bp extremes within 1.9 % of the swing. The model's ripple there is
+       44.9 % short and is listed as a miss (doc/failures.rst, entry 17, and
+       signoff/pending).
+   * - R29
+     - medium
+     - With two plateaus, the output halves 0.5 imax (1 +- t) switch imax at p = 0, and
+       with rect held at vss the current jumps by about 2 nA as bp - env crosses zero,
+       more than the 1.1 nA that lifts rect.
+     - Both halves are built about one standing current, (I_s + i)/2 and (I_s - i)/2,
+       each cut off at its rail.
+     - tests/test_fit.py: unequal plateaus, output continuous at each rail, halves
+       balanced away from the rails; model bench, peak detector alone: envelope within
+       0.12 to 0.20 % at the three corners (commit 9ab93b1).
+   * - R30
+     - medium
+     - The Gm curve has a cusp at zero (0.0060 to 0.0073 %/mV in \|v_d\| on both sides),
+       from the g_ds kink of the kit's pfet_01v8 at V_DS = 0 where the diffusers rest,
+       and the HD3 figures of -72.7 to -86.3 dBc rest on it. The env port's load had no
+       bound on leakage.
+     - The datasheet says that HD3 under about -60 dBc is not resolved by the kit's
+       model, explains the cusp, and gives env's allowed load.
+     - doc/datasheet.rst, sections 2, 4 and 6.1; doc/records/pfet_kink.txt (`make kink`,
+       commit 94d1da5, schematic).
+
+The review reported R27 to R29 as faults and no others; R26 and R30 come from the runs
+named above. The review was not asked to confirm the rest of the plan.

@@ -316,3 +316,22 @@ ratio was inverted, which drove its depth to the bound, and the c = 0 edge of th
 had wrong coefficients, which a synthetic test showed. A gate with no fitted factor was at
 first judged against the 0.5 % leg residual, which a squeeze of 0.9 % could fail, so only
 fitted gates are now judged by it.
+
+19. The 500 Hz envelope rippled over 7 % of its rise at fast_hot
+-----------------------------------------------------------------
+
+With a leak stack of 60 bias diode units (W=2, L=8), half the channel current of the
+1 kHz stack at tt, ch500 rippled 7.63 mV on an 87.8 mV rise at fast_hot, 8.7 % against
+the 7 % design target of the constant-Q envelopes (bank_tone_500, `signoff sim` at
+fast_hot, circuit of commit 98a1633, extracted core). The row of 10 mV was met.
+
+Cause: at 70 C each unit's drain and source junctions leak to vss, and the stack draws
+that leak from env through the units above it. sweeps/leak_stack.py gives 41.2 pA into the
+top of 60 units against 25.1 pA out of the bottom at fast_hot, and 120 units still draw
+33.6 pA, so a longer stack of the same unit cannot halve the leak. The discharge of env
+that is not the stack (rectifier and hold, bank_leak.sp) is only 2.5 pA there.
+
+Fix: the 500 Hz stack is 36 units of W=1, L=8: half the length of W=2 units for the same
+channel current, and a quarter of the junction area. It draws 27.9 pA at fast_hot, and
+ch500 ripples 5.62 mV on 88.2 mV (6.4 %), with a release of 23.6 periods at slow_cold
+against 30 (bank_tone_500, `signoff sim` at each corner, commit e6e3dcb, extracted core).
