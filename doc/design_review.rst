@@ -370,8 +370,8 @@ sweep of one pfet_01v8 and a gm sweep in 0.1 mV steps at tt.
        500 Hz), so no one leak meets ripple, attack and a 30 ms release with margin.
      - Constant-Q envelopes: each leak scales with its channel's f0, the release row is
        30 periods of the centre, and ripple is held under 7 % of the rise. The discharge
-       of env that is not the stack was measured first (bank_leak.sp, 2.5 pA at
-       fast_hot). A stack of W=2 units then leaked 13 pA through its own junctions at
+       of env that is not the stack was measured first (bench bank_leak, 2.5 pA at
+       fast_hot, schematic). A stack of W=2 units then leaked 13 pA through its own junctions at
        70 C, so ch500's stack is 36 units of W=1 (doc/failures.rst, entry 19).
      - bank tone benches at the three corners, ripple, attack and release of each
        channel (README, section 7).

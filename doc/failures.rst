@@ -329,7 +329,9 @@ Cause: at 70 C each unit's drain and source junctions leak to vss, and the stack
 that leak from env through the units above it. sweeps/leak_stack.py gives 41.2 pA into the
 top of 60 units against 25.1 pA out of the bottom at fast_hot, and 120 units still draw
 33.6 pA, so a longer stack of the same unit cannot halve the leak. The discharge of env
-that is not the stack (rectifier and hold, bank_leak.sp) is only 2.5 pA there.
+that is not the stack (rectifier and hold) is only 2.5 pA there (bench bank_leak, `signoff sim
+signoff/bank.toml bank_leak --corner fast_hot`, schematic peak holds, 2.46 pA for the
+holds of ch1k and ch2k with env at 0.37 V).
 
 Fix: the 500 Hz stack is 36 units of W=1, L=8: half the length of W=2 units for the same
 channel current, and a quarter of the junction area. It draws 27.9 pA at fast_hot, and

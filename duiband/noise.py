@@ -30,8 +30,11 @@ def integrated_noise(path):
     # ngspice names a device's share onoise_total.DEVICE (onoise_total_DEVICE for
     # resistors) and its parts DEVICE.id, DEVICE.1overf and so on, so a total is
     # a name that extends no other name
-    names = [name for name in values if re.match(r"onoise_total[._]", name)]
+    names = dict.fromkeys(name for name in values if re.match(r"onoise_total[._]", name))
+
+    def extends_another(name):
+        return any(name[:cut] in names for cut, mark in enumerate(name) if mark in "._")
+
     devices = {name[len("onoise_total") + 1:]: values[name] for name in names
-               if not any(name.startswith(other + ".") or name.startswith(other + "_")
-                          for other in names if other != name)}
+               if not extends_another(name)}
     return total, sorted(devices.items(), key=lambda item: -item[1])
