@@ -326,7 +326,8 @@ the 7 % design target of the constant-Q envelopes (bank_tone_500, `signoff sim` 
 fast_hot, circuit of commit 98a1633, extracted core). The row of 10 mV was met.
 
 Cause: at 70 C each unit's drain and source junctions leak to vss, and the stack draws
-that leak from env through the units above it. sweeps/leak_stack.py gives 41.2 pA into the
+that leak from env through the units above it. doc/records/leak_stack.txt (`make leak-stack`,
+commit 0fef4e6, stacks of kit devices alone) gives 41.2 pA into the
 top of 60 units against 25.1 pA out of the bottom at fast_hot, and 120 units still draw
 33.6 pA, so a longer stack of the same unit cannot halve the leak. The discharge of env
 that is not the stack (rectifier and hold) is only 2.5 pA there (bench bank_leak, `signoff sim
