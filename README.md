@@ -11,8 +11,11 @@ series-parallel NMOS unit mirrors.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets every
 row of the locked limits at every corner, over mismatch and at the crossings, with the OTA
 core drawn and extracted in every OTA, and its Verilog-A model agrees with the
-transistors within 0.81 % in f0. The datasheet is doc/datasheet.rst, and section 6 gives
-the verdict of each configuration.
+transistors within 0.81 % in f0. Three channels an octave apart (500 Hz, 1 kHz and
+2 kHz) share one input and one bias tree in the bank of section 7, which meets its own
+rows, the specification's limits carried to every channel, at the same three corners.
+The datasheet is doc/datasheet.rst, and section 8 gives the verdict of each
+configuration.
 
 ## 1. Block diagram
 
@@ -120,7 +123,7 @@ systematic offset of the first cut came from the mirrors and is gone (entry 8).
 The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
 extracted core).
 The sign-off run of signoff/duiband.toml, its planted faults included, took 165 s of wall
-time in the CI run of commit b748296 (section 7) on eight cores, and CI prints this time
+time in the CI run of commit b748296 (section 8) on eight cores, and CI prints this time
 on every run.
 
 ## 4. Drawn OTA core
@@ -212,7 +215,104 @@ a miss.
 doc/records/envelope_frequency.txt and envelope_amplitude.txt keep the results beside
 transistor runs at tt. `make plots` draws the datasheet's figures.
 
-## 7. Sign-off status
+## 7. Three-channel bank
+
+`spice/duiband_bank.spice` puts three channels an octave apart on one input and one
+bias tree. Every channel has duiband's OTA core and duiband's C1 and C2, so f0 is set by
+the output division of its loop OTAs alone, and Q, gain and the octave ratios are ratios
+of identical legs. The 1 kHz channel is duiband's biquad and peak detector unchanged.
+
+```
+                ┌──▶ ch500: OTA_IN ÷8, OTA_Q ÷8, OTA_FB ÷4, OTA_I ÷4, C1, C2 ──▶ bp_500, lp_500
+                │           peak detector, leak of 36 units W=1 L=8 ────────────▶ env_500
+  vin (10 kΩ) ──┼──▶ ch1k : duiband's biquad (÷4, ÷4, ÷2, ÷2), C1, C2 ─────────▶ bp_1k, lp_1k
+                │           duiband's peak detector, leak of 30 units W=2 L=8 ──▶ env_1k
+                └──▶ ch2k : OTA_IN ÷2, OTA_Q ÷2, OTA_FB ÷1, OTA_I ÷1, C1, C2 ──▶ bp_2k, lp_2k
+                            peak detector, leak of 18 units W=2 L=8 ────────────▶ env_2k
+  iref ──▶ bias_bank ──▶ fifteen cascoded 10 nA taps, vbn for the three leaks
+```
+
+The new leaves are xschem/mirror_div8.sch (xschem/mirror_gen.py), xschem/bias_bank.sch
+(typed out by the script of bias_tree) and the peak holds of ch500 and ch2k
+(xschem/peak_hold_gen.py), each with its estimated wire loads in spice/. The ports are
+vdd, vss, iref, vcm, vin, then bp, lp and env of each channel, at the levels of section 2.
+
+The envelopes are constant-Q: each leak scales with its channel's f0, so ripple, attack
+and release are about the same in periods of the channel's centre, and the release row is
+30 periods (60, 30 and 15 ms). ch500's leak is a stack of W=1 units, because the junctions
+of a stack of W=2 units leak to vss at 70 C and made ch500 ripple 8.7 % of its rise at
+fast_hot (doc/failures.rst, entry 19; doc/records/leak_stack.txt, `make leak-stack`).
+
+Every tap's cascode holds its drain current against the swing of the OTA it feeds, and
+the diode's gate line carries only DC, so the 250 mV overload of one channel does not
+reach the others: the mean tap current of every ch500 and ch2k OTA moves by 5.5e-5 %
+at most during a 250 mV, 1 kHz tone, against the 1 % row (bank_overload).
+
+Every figure below comes from the run `signoff run signoff/bank.toml` of commit 28117cc,
+which ended in SIGNOFF PASS with 44 of 44 rows met and its planted fault caught (ch2k's
+OTA_Q given ÷1, which bank_ac's Q row of ch2k finds). The drawn ota_core is extracted by
+Magic in every OTA of the bank; the other leaves are xschem netlists with junction areas
+and estimated wire loads. The run of commit 9ec43fd, with the same circuit, gave the same
+figures. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
+÷8 OTA) at each corner. The tone benches drive a 100 mV-peak tone through 10 kOhm; each
+off-centre deck also runs the judged channel's own 20 ms centre tone, and a rejection
+is the ratio of the two envelope rises.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| centre_frequency_500 | 375 to 625 Hz | 487.9 | 413.1 | 570.3 |
+| centre_frequency_1k | 750 to 1250 Hz | 974.2 | 824.7 | 1138.9 |
+| centre_frequency_2k | 1500 to 2500 Hz | 1940.5 | 1644.2 | 2266.7 |
+| quality_factor_500 | 1.6 to 2.4 | 2.005 | 1.998 | 2.010 |
+| quality_factor_1k | 1.6 to 2.4 | 2.050 | 2.036 | 2.061 |
+| quality_factor_2k | 1.6 to 2.4 | 2.100 | 2.082 | 2.116 |
+| centre_frequency_500_mismatch | 375 to 625 Hz | 454.1 to 517.5 | 382.4 to 439.9 | 534.7 to 601.8 |
+| centre_frequency_1k_mismatch | 750 to 1250 Hz | 918.8 to 1023.9 | 774.7 to 869.3 | 1080.3 to 1192.3 |
+| centre_frequency_2k_mismatch | 1500 to 2500 Hz | 1834.8 to 2060.2 | 1547.8 to 1752.7 | 2156.6 to 2392.9 |
+| quality_factor_500_mismatch | 1.6 to 2.4 | 1.766 to 2.229 | 1.746 to 2.231 | 1.789 to 2.221 |
+| quality_factor_1k_mismatch | 1.6 to 2.4 | 1.836 to 2.242 | 1.809 to 2.239 | 1.865 to 2.240 |
+| quality_factor_2k_mismatch | 1.6 to 2.4 | 1.930 to 2.316 | 1.902 to 2.309 | 1.962 to 2.311 |
+| coverage_dip | at most 6 dB | 4.624 | 4.627 | 4.627 |
+| envelope_rise_500 | at least 50 mV | 97.22 | 75.83 | 88.19 |
+| envelope_ripple_500 | at most 10 mV | 4.417 | 3.291 | 5.616 |
+| envelope_attack_500 | at most 10 ms | 4.479 | 2.608 | 4.285 |
+| envelope_release_500 | at most 30 periods | 23.29 | 23.62 | 13.20 |
+| hd3_500 | at most -34 dBc | -86.93 | -77.78 | -75.55 |
+| rejection_500_low | at least 10 dB | 17.00 | 13.18 | 17.64 |
+| rejection_500_high | at least 10 dB | 19.35 | 19.29 | 16.65 |
+| envelope_rise_1k | at least 50 mV | 95.53 | 73.71 | 86.24 |
+| envelope_ripple_1k | at most 10 mV | 4.930 | 3.696 | 5.931 |
+| envelope_attack_1k | at most 5 ms | 2.961 | 1.363 | 2.164 |
+| envelope_release_1k | at most 30 periods | 18.11 | 17.21 | 11.16 |
+| hd3_1k | at most -34 dBc | -86.92 | -78.78 | -73.01 |
+| rejection_1k_low | at least 10 dB | 16.92 | 13.03 | 17.51 |
+| rejection_1k_high | at least 10 dB | 21.13 | 21.61 | 18.02 |
+| envelope_rise_2k | at least 50 mV | 93.66 | 71.03 | 84.41 |
+| envelope_ripple_2k | at most 10 mV | 4.314 | 3.243 | 4.946 |
+| envelope_attack_2k | at most 5 ms | 1.635 | 1.184 | 1.575 |
+| envelope_release_2k | at most 30 periods | 21.97 | 20.45 | 14.23 |
+| hd3_2k | at most -34 dBc | -81.73 | -76.16 | -68.64 |
+| rejection_2k_low | at least 10 dB | 17.01 | 13.06 | 17.51 |
+| rejection_2k_high | at least 10 dB | 24.69 | 27.06 | 20.52 |
+| ringdown_500 | at most 10 ms | 4.994 | 5.891 | 4.277 |
+| ringdown_1k | at most 10 ms | 2.509 | 2.958 | 2.149 |
+| ringdown_2k | at most 10 ms | 1.264 | 1.489 | 1.084 |
+| bias_startup | at most 2 ms | 0.538 | 0.617 | 0.429 |
+| bias_coupling | at most 1 % | 3.2e-07 | 7.9e-07 | 5.5e-05 |
+| supply_current | at most 1.2 uA | 1.090 | row at tt | row at tt |
+| output_noise_500 | at most 500 uV rms | 257.6 | row at tt | row at tt |
+| output_noise_1k | at most 500 uV rms | 246.8 | row at tt | row at tt |
+| output_noise_2k | at most 500 uV rms | 276.2 | row at tt | row at tt |
+| ota_offset_div8 | -50 to 50 mV | -29.80 to 36.37 | -30.43 to 36.42 | -30.05 to 37.32 |
+
+The least margins are ch500's f0 at slow_cold over mismatch (382.4 Hz against 375 Hz),
+ch2k's Q over mismatch at tt (2.316 against 2.4) and the low-side rejections at slow_cold
+(13.0 to 13.2 dB against 10 dB). The bank's sign-off took 1095 s of wall time on the 8
+cores of this machine with nothing else running, against the 15 minutes estimated in the
+plan: its 93 AC runs each solve the operating point of the whole bank twice (about 35 s a
+run), and the seven tone decks take 80 to 290 s a corner.
+
+## 8. Sign-off status
 
 CI (`.ci/run`) ran once on a fresh clone of commit b748296 beside `../shared`, with an
 empty HOME. It exited with 0 after 192 s of wall time: the 133 measurement and fit tests
@@ -223,30 +323,36 @@ figures of f0, model agreement, ripple, attack and the faults are the same as th
 the run at commit 12173b5 that the tables quote; the other figures were not compared
 one by one.
 
-## 8. Commands
+## 9. Commands
 
 The first command runs the whole channel's tone bursts at tt and prints the envelope
-figures. The second runs the measurement tests and the whole sign-off, as CI does. The
-next two write the GDS of the drawn core and compile the model. The last three run
-outside CI: the crossings take about half an hour on four cores for each view, the model
-records a few minutes, and the plots, which install matplotlib in `build/venv`, about
-five minutes.
+figures, and the second runs one bank bench at one corner. The third runs the
+measurement tests and the whole sign-off, as CI does. The next two write the GDS of the
+drawn core and compile the model. The last six run outside CI: the crossings take about
+half an hour on four cores for each view, the model records a few minutes, the plots,
+which install matplotlib in `build/venv`, about five minutes, and the ratio sweep, the
+pfet_01v8 kink and the leak stacks a few minutes each; each writes its record in
+doc/records.
 
 ```
 make burst
+signoff sim signoff/bank.toml bank_tone_1k --corner tt
 make test
 make layout
 make model
 make crossings
 make model-records
 make plots
+make ratio-sweep
+make kink
+make leak-stack
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, together with ngspice, xschem,
 Magic, OpenVAF, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest. `.ci/run` installs
 the Python packages in `build/venv` and then runs `make test`.
 
-## 9. Layout of the repository
+## 10. Layout of the repository
 
 | folder | content |
 |---|---|
@@ -258,7 +364,7 @@ the Python packages in `build/venv` and then runs `make test`.
 | duiband/  | measurements run after the benches, the model fits and the model bench (Python) |
 | tests/    | measurement tests, with synthetic cases in tests/cases |
 | sweeps/   | design sweeps and the crossings, recorded in doc/records |
-| signoff/  | sign-off configuration, locked limits and the pending list |
+| signoff/  | sign-off configurations of the channel, the drawn core and the bank, locked limits and the pending list |
 | doc/      | datasheet, design review, design failures, records, plots and the layout picture, with doc/plots.py |
 
 The symmetric diffuser follows the Krummenacher linearized OTA as described in
