@@ -4,6 +4,7 @@
 # Leak stack current against length at the bank corners
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -11,10 +12,14 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duiband.stamp import commit  # noqa: E402
+
 BIAS = ROOT / "build" / "xschem" / "bias_bank.spice"
 SCRATCH = ROOT / "build" / "sweeps"
 RECORD = ROOT / "doc" / "records" / "leak_stack.txt"
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 # ---------------------------------------------------------------- conditions
 # Stack lengths for each unit width: W=2 is the bias diode unit, W=1 halves the
@@ -25,12 +30,6 @@ ENV = 0.37
 UNIT = ("sky130_fd_pr__nfet_01v8 L=8 W={width} nf=1 ad='int((nf+1)/2) * W/nf * 0.29' "
         "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
         "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
-
-
-def commit():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def fail(message):

@@ -4,6 +4,7 @@
 # g_ds kink of pfet_01v8 and the Gm cusp at zero
 # ------------------------------------------------------------------------------
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,9 +12,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duiband.stamp import commit  # noqa: E402
+
 SCRATCH = ROOT / "build" / "sweeps"
 RECORD = ROOT / "doc" / "records" / "pfet_kink.txt"
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 LEAVES = ["bias_tree", "ota_core", "mirror_div2"]
 
 # ---------------------------------------------------------------- conditions
@@ -26,12 +31,6 @@ DRAIN_STEP = 0.1e-3
 SLOPE_SPAN = (1e-3, 10e-3)  # |V_DS| fitted on each side
 INPUT_SPAN = 0.02           # V of v_d either side of zero
 INPUT_STEP = 0.1e-3
-
-
-def commit():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def fail(message):

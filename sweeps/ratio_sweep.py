@@ -4,6 +4,7 @@
 # Diffuser ratio sweep of ota_core at tt
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "ota_core.spice"
 SCRATCH = ROOT / "build" / "sweeps"
 RECORD = ROOT / "doc" / "records" / "ratio_sweep.txt"
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 # ---------------------------------------------------------------- conditions
 UNITS = [4, 5, 6, 7, 8]

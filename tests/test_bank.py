@@ -3,14 +3,14 @@
 # Known-answer tests of the bank's figures
 # ------------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from duiband import MeasurementError, post
+from duiband import MeasurementError
 from duiband.bank import coverage_dip_db
+from postrun import fails, passes, run
 
 CASES = Path(__file__).resolve().parent / "cases"
 SWEEP = 50 * 10 ** (np.arange(105) / 40)
@@ -26,27 +26,6 @@ def crossing_dip_db(low, high, q=2.0):
     mean of their centres."""
     x = np.sqrt(high / low)
     return 10 * np.log10(1 + q ** 2 * (x - 1 / x) ** 2)
-
-
-def run(capsys, bench, folder):
-    code = post.main([bench, str(folder)])
-    captured = capsys.readouterr()
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = (\S+)$", captured.out, re.M))
-    return code, figures, captured
-
-
-def passes(capsys, bench, folder):
-    code, figures, captured = run(capsys, bench, folder)
-    assert code == 0, captured.err
-    return figures, captured.out
-
-
-def fails(capsys, bench, folder, message):
-    code, figures, captured = run(capsys, bench, folder)
-    assert code == 1
-    assert figures == {}
-    assert message in captured.err
 
 
 # ---------------------------------------------------------------- coverage

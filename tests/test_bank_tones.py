@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from duiband.tones import tone_end, tone_periods
-from test_bank import fails, passes
+from postrun import fails, passes
 
 CASES = Path(__file__).resolve().parent / "cases"
 

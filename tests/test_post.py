@@ -3,36 +3,20 @@
 # Bench post-processing on the synthetic cases
 # ------------------------------------------------------------------------------
 
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+import postrun
 from duiband import post
+from postrun import fails, run
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run(capsys, bench, folder):
-    code = post.main([bench, str(folder)])
-    captured = capsys.readouterr()
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = (\S+)$", captured.out, re.M))
-    return code, figures, captured
-
-
 def passes(capsys, bench, case):
-    code, figures, captured = run(capsys, bench, CASES / case)
-    assert code == 0, captured.err
-    return figures, captured.out
-
-
-def fails(capsys, bench, folder, message):
-    code, figures, captured = run(capsys, bench, folder)
-    assert code == 1
-    assert figures == {}
-    assert message in captured.err
+    return postrun.passes(capsys, bench, CASES / case)
 
 
 # ---------------------------------------------------------------- known answers
