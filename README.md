@@ -122,8 +122,8 @@ systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
 The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
 extracted core).
-The sign-off run of signoff/duiband.toml, its planted faults included, took 165 s of wall
-time in the CI run of commit b748296 (section 8) on eight cores, and CI prints this time
+The sign-off run of signoff/duiband.toml, its planted faults included, took 172 s of wall
+time in the CI run of commit 4a6dfa3 (section 8) on eight cores, and CI prints this time
 on every run.
 
 ## 4. Drawn OTA core
@@ -308,20 +308,30 @@ is the ratio of the two envelope rises.
 The least margins are ch500's f0 at slow_cold over mismatch (382.4 Hz against 375 Hz),
 ch2k's Q over mismatch at tt (2.316 against 2.4) and the low-side rejections at slow_cold
 (13.0 to 13.2 dB against 10 dB). The bank's sign-off took 1095 s of wall time on the 8
-cores of this machine with nothing else running, against the 15 minutes estimated in the
-plan: its 93 AC runs each solve the operating point of the whole bank twice (about 35 s a
-run), and the seven tone decks take 80 to 290 s a corner.
+cores of this machine with nothing else running (1040 s in CI, section 8), against the
+15 minutes estimated in the architecture (section 9.4): its 93 AC runs each solve the
+operating point of the whole bank twice (about 35 s a run), and the seven tone decks take
+80 to 290 s a corner.
 
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran once on a fresh clone of commit b748296 beside `../shared`, with an
-empty HOME. It exited with 0 after 192 s of wall time: the 133 measurement and fit tests
-passed, `signoff run signoff/duiband.toml` ended in SIGNOFF PASS in 165 s, and
-`signoff run signoff/ota_core.toml` in SIGNOFF PASS in 16 s. `signoff/pending` is empty.
-The three planted faults were caught in that run with the figures of section 3. Its
-figures of f0, model agreement, ripple, attack and the faults are the same as those of
-the run at commit 12173b5 that the tables quote; the other figures were not compared
-one by one.
+CI (`.ci/run`) ran once on a fresh clone of commit 4a6dfa3 beside `../shared`, with an
+empty HOME, on the 8 cores of this machine. It exited with 0 after 1243 s of wall time:
+the 200 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
+PASS.
+
+| configuration | rows and faults | wall time |
+|---|---|---|
+| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1040 s |
+| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 172 s |
+| signoff/ota_core.toml | DRC, LVS, extraction and 2 of 2 rows, 1 planted fault caught | 16 s |
+
+The bank's figures in that run are the same as those of section 7 (run of commit
+28117cc), row for row. The channel's figures were not compared one by one with those of
+section 3 in that run. `signoff/pending` holds three rows of the project's own and no
+row of a configuration: the bank's model netlist and its envelope record (section 9.5 of
+the architecture, later work), and the channel model's ripple on the 250 mV tone at sf, 1.62 V,
+0 C, which no row judges (section 6).
 
 ## 9. Commands
 
