@@ -365,14 +365,17 @@ sweep of one pfet_01v8 and a gm sweep in 0.1 mV steps at tt.
    * - R27
      - high
      - ch500 with duiband's leak scaled by its f0 alone ripples about 8.5 mV on an 86 mV
-       rise at fast_hot, inside 0.1 mV of the attack's 10 % band, and with a leak that
+       rise at fast_hot (hand calculation of the review from duiband's ripple at
+       fast_hot, extracted core), inside 0.1 mV of the attack's 10 % band, and with a leak that
        is nearly constant, ripple times release is T times the rise (190 mV ms at
        500 Hz), so no one leak meets ripple, attack and a 30 ms release with margin.
      - Constant-Q envelopes: each leak scales with its channel's f0, the release row is
        30 periods of the centre, and ripple is held under 7 % of the rise. The discharge
        of env that is not the stack was measured first (bench bank_leak, 2.5 pA at
-       fast_hot, schematic). A stack of W=2 units then leaked 13 pA through its own junctions at
-       70 C, so ch500's stack is 36 units of W=1 (doc/failures.rst, entry 19).
+       fast_hot, schematic). A stack of 60 W=2 units then lost 16.1 pA through its own
+       junctions at fast_hot (41.2 pA in at its top, 25.1 pA out at its bottom;
+       doc/records/leak_stack.txt, `make leak-stack`, commit 0fef4e6, kit devices
+       alone), so ch500's stack is 36 units of W=1 (doc/failures.rst, entry 19).
      - bank tone benches at the three corners, ripple, attack and release of each
        channel (README, section 7).
    * - R28
@@ -401,9 +404,11 @@ sweep of one pfet_01v8 and a gm sweep in 0.1 mV steps at tt.
        0.12 to 0.20 % at the three corners (commit 9ab93b1).
    * - R30
      - medium
-     - The Gm curve has a cusp at zero (0.0060 to 0.0073 %/mV in \|v_d\| on both sides),
+     - The Gm curve has a cusp at zero (0.0060 to 0.0073 %/mV in \|v_d\| on both sides,
+       ota_div2 at tt, schematic, doc/records/pfet_kink.txt),
        from the g_ds kink of the kit's pfet_01v8 at V_DS = 0 where the diffusers rest,
-       and the HD3 figures of -72.7 to -86.3 dBc rest on it. The env port's load had no
+       and the HD3 figures of -72.7 to -86.3 dBc (hd3 bench at the three corners,
+       extracted core, README section 3) rest on it. The env port's load had no
        bound on leakage.
      - The datasheet says that HD3 under about -60 dBc is not resolved by the kit's
        model, explains the cusp, and gives env's allowed load.

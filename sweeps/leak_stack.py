@@ -6,7 +6,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from duiband import MeasurementError, spice  # noqa: E402
 from duiband.stamp import commit  # noqa: E402
 
 BIAS = ROOT / "build" / "xschem" / "bias_bank.spice"
@@ -76,18 +76,19 @@ def deck(corner):
 
 
 def run(corner):
-    path = SCRATCH / f"leak_stack_{corner['name']}.sp"
-    path.write_text(deck(corner))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    if result.returncode != 0 or re.search(r"^error", result.stdout, re.I | re.M):
-        fail(f"ngspice failed at {corner['name']}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    values = dict((name, float(value)) for name, value in
-                  re.findall(r"^(\w+_pa) = (\S+)$", result.stdout, re.M))
+    name = f"leak_stack_{corner['name']}"
+    try:
+        folder = spice.run(deck(corner), SCRATCH, name, [])
+    except MeasurementError as error:
+        fail(str(error))
+    log = (folder / f"{name}.log").read_text()
+    values = dict((name, float(value)) for name, value in re.findall(r"^(\w+_pa) = (\S+)$", log, re.M))
     try:
         return [tuple(values[f"{end}_{name}{suffix}_pa"] for suffix in ("", "_bare") for end in ("top", "bottom"))
                 for _, _, name in names()]
     except KeyError as missing:
         fail(f"no figure {missing} at {corner['name']}")
+
 
 def main():
     if not BIAS.is_file():

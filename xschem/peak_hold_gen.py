@@ -18,16 +18,16 @@ HOLD_UNITS = 4
 
 # The leak scales with the channel's centre frequency, so ripple, attack and
 # release are the same in periods of each channel. The stack current falls
-# about as 1/units in the kit models. The junctions of a long stack of W=2
-# units leak 13 pA at 70 C (sweeps/leak_stack.py), so the 500 Hz stack is
-# made of W=1 units, half the length for the same channel current and a
-# quarter of the junction area.
+# about as 1/units in the kit models. The junctions of a stack of 60 W=2
+# units lose 16 pA to vss at fast_hot (doc/records/leak_stack.txt), so the
+# 500 Hz stack is made of W=1 units, half the length for the same channel
+# current and a quarter of the junction area.
 CELLS = {
     "peak_hold": dict(units=30, leak=LEAK, centre="1 kHz",
                       note="50 pA at tt. 25 units give 60 pA in the kit models,\n"
                            "not the 1/200 that the W/L ratio suggests"),
     "peak_hold_500": dict(units=36, leak=(1, 8), centre="500 Hz",
-                          note="W=1 units, 28 pA at fast_hot, 0.45 of the 1 kHz leak,\n"
+                          note="W=1 units, 27.5 pA at fast_hot, 0.42 of the 1 kHz leak,\n"
                                "for ripple under 7 % of the rise at 70 C"),
     "peak_hold_2k": dict(units=18, leak=LEAK, centre="2 kHz",
                          note="near twice the leak of the 1 kHz channel, less\n"

@@ -241,12 +241,14 @@ The envelopes are constant-Q: each leak scales with its channel's f0, so ripple,
 and release are about the same in periods of the channel's centre, and the release row is
 30 periods (60, 30 and 15 ms). ch500's leak is a stack of W=1 units, because the junctions
 of a stack of W=2 units leak to vss at 70 C and made ch500 ripple 8.7 % of its rise at
-fast_hot (doc/failures.rst, entry 19; doc/records/leak_stack.txt, `make leak-stack`).
+fast_hot (bank_tone_500, extracted core, circuit of commit 98a1633; doc/failures.rst,
+entry 19; doc/records/leak_stack.txt, `make leak-stack`).
 
 Every tap's cascode holds its drain current against the swing of the OTA it feeds, and
 the diode's gate line carries only DC, so the 250 mV overload of one channel does not
 reach the others: the mean tap current of every ch500 and ch2k OTA moves by 5.5e-5 %
-at most during a 250 mV, 1 kHz tone, against the 1 % row (bank_overload).
+at most during a 250 mV, 1 kHz tone, against the 1 % row (bank_overload at fast_hot,
+extracted core, run of commit 28117cc in the table below).
 
 Every figure below comes from the run `signoff run signoff/bank.toml` of commit 28117cc,
 which ended in SIGNOFF PASS with 44 of 44 rows met and its planted fault caught (ch2k's
