@@ -43,58 +43,7 @@ if {$leg_units % 2} {
     error "the common-centroid row needs an even number of leg units"
 }
 
-# ---------------------------------------------------------------- drawing helpers
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
-        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc draw_via {x y} {
-    draw_rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    draw_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    draw_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-# A horizontal tap strip, 0.41 um of diffusion with one row of contacts,
-# brought up to metal1 unless it is told not to be
-proc draw_tap {kind left right y {metal 1}} {
-    set x1 [expr {min($left, $right)}]
-    set x2 [expr {max($left, $right)}]
-    if {$kind eq "n"} {
-        set diffusion nsubstratendiff
-        set contact nsubstratencontact
-    } else {
-        set diffusion psubstratepdiff
-        set contact psubstratepcontact
-    }
-    draw_rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    draw_rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    draw_rect locali [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
-    if {$metal} {
-        draw_mcon [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] $y
-    }
-}
-
-proc draw_mcon {x1 x2 y} {
-    draw_rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    draw_rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
-}
-
-proc place_unit {cell name orient x y} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
-    identify $name
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # ---------------------------------------------------------------- unit cells
 # guard 0 throughout, so that each group shares one well and one tap. The
@@ -383,6 +332,5 @@ port_label vss metal1 [expr {-$group_x - $unit_half_l + 0.06}] [expr {$substrate
     [expr {$group_x + $unit_half_l - 0.06}] [expr {$substrate_y + 0.115}]
 
 # ---------------------------------------------------------------- output
-select top cell
-gds write ota_core.gds
+write_views ota_core {itap input inp input inn input d1 output d2 output}
 quit -noprompt
