@@ -13,7 +13,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout layout-png model test signoff burst ratio-sweep kink leak-stack crossings model-records plots clean
+.PHONY: all netlists generated layout core-layout mirror-layout layout-png model test signoff burst ratio-sweep kink leak-stack crossings model-records plots clean
 
 all: netlists generated model
 
@@ -60,14 +60,29 @@ build/gen/bias_tree.sch: xschem/bias_gen.py xschem/sheet.py
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/ota_core.gds
+MIRRORS    := mirror_div1 mirror_div2 mirror_div4 mirror_div8
 
-build/layout/ota_core.gds: layout/ota_core.tcl
+layout: core-layout mirror-layout
+
+# Each family has its own target, so a fault's build redraws its family alone.
+core-layout: build/layout/ota_core.gds
+
+mirror-layout: $(MIRRORS:%=build/layout/%.gds)
+
+build/layout/ota_core.gds: layout/ota_core.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core.tcl \
 	  < /dev/null > ota_core.log 2>&1 || { tail -20 ota_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/ota_core.log; exit 1; }
+
+# mirror.tcl draws the division that it is given in DIVISION
+build/layout/mirror_div%.gds: layout/mirror.tcl layout/primitives.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && DIVISION=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mirror.tcl \
+	  < /dev/null > mirror_div$*.log 2>&1 || { tail -20 mirror_div$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/mirror_div$*.log; exit 1; }
 
 # picture for the documents, drawn by KLayout's Python module
 layout-png: doc/ota_core_layout.png

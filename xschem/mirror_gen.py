@@ -20,16 +20,18 @@ PMOS_TOP = (1, 0.5)
 # mixing series and parallel depth between input and output. Unequal depth gave
 # a ratio near 3.7 instead of 4 in simulation, which would move Q.
 # A leg is a self-cascode: 'bottom' units in series, then 'top' units in parallel.
+# Diode and output legs carry their own numbers, as layout/mirror.tcl does, so
+# a slip in either reaches the drawing too.
 # The d2 output legs drain into pd near vdd - V_SG while the d1 output legs
 # drain into out near vcm, so both paths need a high output resistance to avoid
 # a systematic offset that also follows the supply. The tops are therefore
 # short and strong, and the PMOS turn-around is a self-cascode as well.
 DIVISIONS = {
-    #    bottom  top  legs_in  legs_out  pmos_units
-    1: dict(bottom=2, top=3, legs_in=2, legs_out=2, pmos=10),
-    2: dict(bottom=2, top=2, legs_in=4, legs_out=2, pmos=6),
-    4: dict(bottom=2, top=3, legs_in=4, legs_out=1, pmos=3),
-    8: dict(bottom=2, top=3, legs_in=8, legs_out=1, pmos=3),
+    #      diode leg          output leg
+    1: dict(in_bottom=2, in_top=3, out_bottom=2, out_top=3, legs_in=2, legs_out=2, pmos=10),
+    2: dict(in_bottom=2, in_top=2, out_bottom=2, out_top=2, legs_in=4, legs_out=2, pmos=6),
+    4: dict(in_bottom=2, in_top=3, out_bottom=2, out_top=3, legs_in=4, legs_out=1, pmos=3),
+    8: dict(in_bottom=2, in_top=3, out_bottom=2, out_top=3, legs_in=8, legs_out=1, pmos=3),
 }
 
 # The turn-around of the divide-by-8 mirror keeps the three units of
@@ -81,11 +83,11 @@ def build(division):
     for path, drain_out in (("d1", "out"), ("d2", "pd")):
         for leg in range(plan["legs_in"]):
             nmos_leg(sheet, 400 * column, 200, f"{path}_in{leg}", path, path,
-                     plan["bottom"], plan["top"])
+                     plan["in_bottom"], plan["in_top"])
             column += 1
         for leg in range(plan["legs_out"]):
             nmos_leg(sheet, 400 * column, 200, f"{path}_out{leg}", drain_out, path,
-                     plan["bottom"], plan["top"])
+                     plan["out_bottom"], plan["out_top"])
             column += 1
 
     # PMOS turn-around, one top on each bottom unit
