@@ -84,11 +84,14 @@ build/layout/mirror_div%.gds: layout/mirror.tcl layout/primitives.tcl
 	  < /dev/null > mirror_div$*.log 2>&1 || { tail -20 mirror_div$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/mirror_div$*.log; exit 1; }
 
-# picture for the documents, drawn by KLayout's Python module
-layout-png: doc/ota_core_layout.png
+# pictures for the documents, drawn by KLayout's Python module
+layout-png: doc/ota_core_layout.png doc/mirror_layout.png
 
-doc/ota_core_layout.png: build/layout/ota_core.gds layout/ota_core_png.py
-	$(PYTHON_EXE) layout/ota_core_png.py $< $@
+doc/ota_core_layout.png: build/layout/ota_core.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $@ $<
+
+doc/mirror_layout.png: $(MIRRORS:%=build/layout/%.gds) layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $@ $(MIRRORS:%=build/layout/%.gds)
 
 # ---------------------------------------------------------------- channel model
 # OpenVAF compiles each Verilog-A law into an OSDI library for ngspice.
