@@ -6,6 +6,7 @@
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
+SHELL     := /bin/bash
 
 LEAVES    := bias_tree bias_bank ota_core mirror_div1 mirror_div2 mirror_div4 mirror_div8 \
              peak_hold peak_hold_500 peak_hold_2k
@@ -161,11 +162,12 @@ test: netlists generated
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# bash's time gives each configuration's wall time and the CPU time of all
+# its runs, which a 2-core machine turns into wall time.
 signoff: netlists generated layout model
 	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "sign-off wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  TIMEFORMAT="sign-off time of $$config: %0R s wall, %0U s user, %0S s sys"; \
+	  time signoff run $$config || exit 1; \
 	done
 
 # whole channel, tone bursts at the typical corner
