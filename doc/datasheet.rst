@@ -109,38 +109,41 @@ fast_hot   ff       1.98     70               low
 ------------------
 
 The table gives the rows of the specification at the three corners, from the sign-off run
-at commit 12173b5 on the extracted view. The minimum and maximum are taken over tt,
+in CI at commit fae5efb on the extracted view (ota_core and the output mirrors drawn and
+extracted, the bias tree and peak hold as schematics). Other figures of this datasheet
+name their own runs, most of them at commit 12173b5, where the mirrors were simulated
+from their schematics; README section 3 gives the change that drawing the mirrors made. The minimum and maximum are taken over tt,
 slow_cold and fast_hot, and the offset rows give the 3-sigma ends of 50 fixed-seed
 mismatch samples.
 
 =============================  =================  ==============  =================  ======  ===========  ========
 parameter                      min                typ (tt)        max                unit    limit        bench
 =============================  =================  ==============  =================  ======  ===========  ========
-centre frequency f0            824.7 (slow_cold)  974.2           1138.9 (fast_hot)  Hz      750 to 1250  ac
-quality factor Q               2.036 (slow_cold)  2.050           2.061 (fast_hot)           1.6 to 2.4   ac
+centre frequency f0            823.3 (slow_cold)  972.3           1136.5 (fast_hot)  Hz      750 to 1250  ac
+quality factor Q               2.044 (slow_cold)  2.060           2.072 (fast_hot)           1.6 to 2.4   ac
 Gm deviation over +-150 mV     0.45 (fast_hot)    0.91            1.36 (slow_cold)   %       10 at most   gm
-HD3, 1 kHz, 100 mV peak        -86.3 (tt)         -86.3           -72.7 (fast_hot)   dBc     -34 at most  hd3
+HD3, 1 kHz, 100 mV peak        -88.1 (tt)         -88.1           -72.0 (fast_hot)   dBc     -34 at most  hd3
 supply current with iref       tt only            0.360           tt only            uA      1.0 at most  supply
-output noise, 300 Hz to 3 kHz  tt only            246.8           tt only            uV rms  500 at most  noise
-OTA offset, ota_div4, 3 sigma  -36.0 (slow_cold)  -35.3 to +33.1  +33.9 (fast_hot)   mV      +-50         offset
-OTA offset, ota_div2, 3 sigma  -28.6 (slow_cold)  -27.7 to +30.1  +30.9 (fast_hot)   mV      +-50         offset
-envelope rise, 1 kHz burst     73.8 (slow_cold)   95.5            95.5 (tt)          mV      50 at least  burst
-rejection at 250 Hz            13.1 (slow_cold)   16.9            17.5 (fast_hot)    dB      10 at least  burst
-rejection at 4 kHz             18.0 (fast_hot)    21.1            21.6 (slow_cold)   dB      10 at least  burst
-ring-down after overload       2.98 (fast_hot)    3.55            3.78 (slow_cold)   ms      10 at most   ringdown
+output noise, 300 Hz to 3 kHz  tt only            247.2           tt only            uV rms  500 at most  noise
+OTA offset, ota_div4, 3 sigma  -33.1 (slow_cold)  -32.1 to +33.5  +34.2 (fast_hot)   mV      +-50         offset
+OTA offset, ota_div2, 3 sigma  -31.4 (slow_cold)  -30.5 to +31.9  +32.6 (fast_hot)   mV      +-50         offset
+envelope rise, 1 kHz burst     72.4 (slow_cold)   94.6            94.6 (tt)          mV      50 at least  burst
+rejection at 250 Hz            12.9 (slow_cold)   16.8            17.5 (fast_hot)    dB      10 at least  burst
+rejection at 4 kHz             19.2 (fast_hot)    23.0            24.7 (slow_cold)   dB      10 at least  burst
+ring-down after overload       2.99 (fast_hot)    3.57            3.79 (slow_cold)   ms      10 at most   ringdown
 bias start-up                  0.112 (fast_hot)   0.145           0.171 (slow_cold)  ms      2 at most    startup
 =============================  =================  ==============  =================  ======  ===========  ========
 
 HD3 under about -60 dBc is not resolved by the kit's pfet_01v8 model, so the HD3 figures
 say only that the channel is far inside its limit. The diffusers rest at V_DS = 0, where
 the model's g_ds has a kink. With the well on the source, g_ds changes by -1.18 %/mV in
-|V_DS| below zero and by +1.49 %/mV above it, where a smooth device gives equal
+\|V_DS| below zero and by +1.49 %/mV above it, where a smooth device gives equal
 magnitudes, and with the well at vdd by -2.25 and +1.63 %/mV (one W 1 um, L 2.5 um
 device at V_GS = -1 V, tt, ``make kink`` at commit 94d1da5, doc/records/pfet_kink.txt).
 The kink gives Gm a cusp at zero (section 6.1), a term in v|v| whose third harmonic
 alone reaches about -64 dBc in an OTA driven with 100 mV.
 
-Both stretch rows are met. HD3 is at most -72.7 dBc against -40 dBc, and the supply
+Both stretch rows are met. HD3 is at most -72.0 dBc against -40 dBc, and the supply
 current is 0.360 uA against 0.6 uA. The specification sets supply current and noise at
 tt alone. Over the crossings of section 7 the supply current follows the PTAT reference,
 from 0.327 uA at 0 C to 0.412 uA at 70 C (supply bench, extracted, commit a29f02b).
@@ -344,7 +347,7 @@ shows below (ota_div2, the three corners, extracted, ``make plots`` at commit 51
 which has the same circuit as 12173b5). Beyond the 10 % ends Gm falls quickly, and the output current
 approaches its plateau.
 
-At zero the curve has a cusp rather than a flat top. Gm rises by 0.0073 %/mV in |v_d|
+At zero the curve has a cusp rather than a flat top. Gm rises by 0.0073 %/mV in \|v_d|
 for negative and by 0.0060 %/mV for positive v_d, a slope that a smooth device would not
 give at zero (ota_div2 as in the gm bench, 0.1 mV steps over +-20 mV, schematic, tt,
 ``make kink`` at commit 94d1da5). It comes from the kink of the kit's pfet_01v8 g_ds at
@@ -613,22 +616,48 @@ extracted), against the 10 ms limit.
 10. Layout
 ----------
 
-ota_core is drawn by ``layout/ota_core.tcl`` on the kit's Magic device generators, with
-every unit of the schematic as its own device. The legs and the local diode stand in one
-common-centroid row, and the two pair-and-diffuser groups sit below in two n-wells tied to
-s1 and s2. ``signoff run signoff/ota_core.toml`` at commit 12173b5 ended in SIGNOFF PASS.
-drc and lvs pass (32 devices and 7 ports match), the extracted wiring is 565.4 fF, and
-ota_core.area_um2 is 4135.2 um2 (111.3 x 37.2 um). Area is reported and gates nothing.
+Every drawn cell is a short Magic script on the kit's device generators, with every unit
+of the schematic as its own device, and writes its GDS and LEF into build/layout. The
+table lists the drawn cells with their area (CELL.area_um2 of lvs), their size from the
+LEF and the devices that lvs matches, with the devices drawn, dummies included, in
+brackets (CI run of commit fae5efb). Area is reported and gates nothing. The bias trees
+and the peak holds are not drawn yet.
+
+============  =====================  ==========  ==============  ==========
+cell          script                 area um2    size um         devices
+============  =====================  ==========  ==============  ==========
+ota_core      layout/ota_core.tcl    4135.2      111.3 x 37.0    32 (36)
+mirror_div1   layout/mirror.tcl      3189.3      107.9 x 29.3    80 (104)
+mirror_div2   layout/mirror.tcl      1727.6      69.1 x 24.7     72 (92)
+mirror_div4   layout/mirror.tcl      1182.9      40.0 x 29.3     62 (86)
+mirror_div8   layout/mirror.tcl      1612.8      54.6 x 29.3     102 (126)
+============  =====================  ==========  ==============  ==========
+
+In ota_core the legs and the local diode stand in one common-centroid row, and the two
+pair-and-diffuser groups sit below in two n-wells tied to s1 and s2. The extracted wiring
+is 565.4 fF.
 
 .. image:: ota_core_layout.png
    :width: 480px
+
+In each mirror the legs of a path stand in one row, the output legs at the centroid of
+the diode legs and a dummy leg at each end, the d1 and d2 rows mirrored about the PMOS
+turn-around, whose diode and output units alternate in their own well. The extracted
+wiring is 195.4, 142.2, 94.7 and 127.4 fF for divide by 1, 2, 4 and 8, of which 13.1,
+17.1, 16.5 and 29.8 fF lie on d1, most of it the units' own gate poly. The drawing adds
+0.04 to 0.09 deg of lag to each mirror at the highest centre frequency that uses it
+(mirror_phase bench, README section 4.1). The picture shows divide by 1, 2, 4 and 8 from
+left to right.
+
+.. image:: mirror_layout.png
+   :width: 600px
 
 11. Verification
 ----------------
 
 Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran once on a fresh
-clone of commit b748296, the circuit of 12173b5, with an empty HOME, and both
-configurations were signed off.
+clone of commit fae5efb with an empty HOME, and every configuration was signed off
+(README, section 8).
 
 .. list-table::
    :header-rows: 1
@@ -639,21 +668,27 @@ configurations were signed off.
      - checks
    * - signoff/duiband.toml
      - SIGNOFF PASS
-     - The lock, rebuilt, spec (33 of 33 items) and faults checks pass in 165 s, with an
-       empty pending list.
+     - The lock, rebuilt, spec (33 of 33 items) and faults checks pass in 179 s.
+   * - signoff/bank.toml
+     - SIGNOFF PASS
+     - The lock, spec (44 of 44 items) and faults checks pass in 1022 s.
    * - signoff/ota_core.toml
      - SIGNOFF PASS
-     - The lock, drc, lvs, pex, spec (gm_flatness 0.45 to 1.36 %) and faults checks
-       pass in 16 s.
+     - The lock, drc, lvs, pex, lef, spec (gm_flatness 0.45 to 1.36 %) and faults
+       checks pass in 14 s.
+   * - signoff/mirrors.toml
+     - SIGNOFF PASS
+     - The lock, drc, lvs, pex, lef, spec (the four mirror_phase rows) and faults checks
+       pass in 9 s.
 
-The run at commit 12173b5, which the figures of this datasheet quote, met every row as
+The run at commit 12173b5, which many figures of this datasheet quote, met every row as
 well but ended in SIGNOFF FAIL, because its pending list still held the model's
 agreement row after the row was met, and sign-off refuses a pending row under which
 nothing fails.
 
 Each planted fault is a patch in ``tests/cases/faults`` that sign-off applies to a copy of
-the project, rebuilds and checks again. Each was caught in the run at commit 12173b5
-and again in the CI run of b748296.
+the project, rebuilds and checks again. Each was caught in the CI run of commit fae5efb,
+with the figures below; the first three were caught in the run at commit 12173b5 too.
 
 .. list-table::
    :header-rows: 1
@@ -672,16 +707,25 @@ and again in the CI run of b748296.
      - 23.2 to 29.7 % over the three corners
    * - mirror_leg_order
      - duiband.toml
-     - The mirror generator swaps series depth and top count on the output legs, which
-       changes ota_div1 and ota_div4.
+     - The mirror generator and the mirror script swap series depth and top count on the
+       output legs, which changes ota_div1 and ota_div4 in the drawing and the schematic
+       alike, so lvs still matches.
      - model_quality_factor (1.6 to 2.4)
-     - model Q 2.919 to 2.934 over the three corners
+     - model Q 2.930 to 2.949 over the three corners
    * - diffuser_well_on_s2
      - ota_core.toml
      - The well of the group 1 diffuser is tied to s2 instead of s1.
      - lvs
      - s1 and s2 unmatched
+   * - mirror_gate_other_path
+     - mirrors.toml
+     - The leg rows take their paths in the wrong order, so the legs that drive out have
+       their gates on d2.
+     - lvs
+     - every mirror wired differently
 
 In mirror_leg_order the model still follows the transistors (f0 within 0.52 to 0.57 %, Q
-within 2.7 to 3.6 %), so the agreement rows alone could not catch it. The model's Q
+within 2.7 to 3.6 %, run at commit 12173b5 with the mirrors' schematics; f0 within 0.56 %
+and Q within 3.3 % at tt with the patched mirrors drawn, model bench on a patched copy of
+commit bea8365), so the agreement rows alone could not catch it. The model's Q
 leaves its limits together with the Q of the transistors, which rises to 2.999 to 3.043.

@@ -417,3 +417,77 @@ sweep of one pfet_01v8 and a gm sweep in 0.1 mV steps at tt.
 
 The review reported R27 to R29 as faults and no others; R26 and R30 come from the runs
 named above. The review was not asked to confirm the rest of the plan.
+
+7. Review of the drawn-leaves plan
+----------------------------------
+
+Before the leaves were drawn, the plan for drawing them (every leaf by a short Magic
+script, with its LEF, signed off in a configuration of kind analog and put back into the
+channel and the bank) was reviewed by reading the plan, the generators, the levels above
+and the sign-off configurations, with hand calculation. R33 adds a run of bank_ac at tt
+with and without its separate operating point. R32 and the bias and hold rows of R34
+belong to the peak holds and bias trees, which are not drawn yet (signoff/pending). The
+runs named below are the CI run of commit fae5efb unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R31
+     - high
+     - mirror_leg_order patched only mirror_gen.py and the schematics. Once the mirrors
+       carry a layout key, the channel simulates the unpatched drawing: lvs refuses the
+       patched schematic, or the model's Q stays near 2.01 and spec:model_quality_factor
+       is missed.
+     - layout/mirror.tcl holds the diode legs' and the output legs' series depth and top
+       count as separate numbers, as mirror_gen.py does. The patch changes both and the
+       schematics, and its build is ``make -B netlists generated mirror-layout model``,
+       which redraws the mirrors alone.
+     - faults stage of ``signoff run signoff/duiband.toml``: the model's Q is 2.930 to 2.949 over the
+       three corners against 2.4, with the mirrors simulated from the patched drawing. The patched
+       copy's mirrors pass drc and lvs (``signoff run signoff/mirrors.toml --only
+       drc,lvs`` in a copy with the patch applied, commit bea8365).
+   * - R33
+     - medium
+     - Nine more extracted cells, fault builds that redraw every layout and the bank's
+       93 AC runs with parasitics would push CI past 30 minutes. One bank_ac run took
+       37.7 s at tt, 16 s of it a separate operating point.
+     - bank_ac keeps the operating point of its AC analysis (keepopinfo) and writes the
+       idle levels that catch a latched loop from it. Each fault builds its own layout
+       family alone (core-layout, mirror-layout).
+     - CI run: the bank's sign-off took 1022 s and 7869 CPU-s, and set-up,
+       tests and the bank 7889 CPU-s against 8060 before the mirrors were drawn; the
+       whole CI 1242 s and 9211 CPU-s. signoff/mirrors.toml took 9 s. README section 8 gives each configuration's wall and CPU
+       time. The drawn mirrors slow each bank run (doc/failures.rst, entry 22).
+   * - R34
+     - medium
+     - A DC division row passes on any mirror that passes lvs, since lvs holds sizes
+       within 1 % and extraction adds only capacitance and junctions.
+     - signoff/mirrors.toml judges the phase of I(out) behind I(d2) - I(d1) of each
+       mirror at the highest centre frequency that uses it (2 kHz for divide by 1 and 2,
+       1 kHz for 4, 500 Hz for 8). Each limit is the schematic's phase at fast_hot less
+       0.5 deg, the lag that each loop OTA of ch2k may add before its Q over mismatch
+       reaches 2.4.
+     - mirror_phase rows at tt, slow_cold and fast_hot: -1.02 to -1.10, -1.20 to -1.28,
+       -0.60 to -0.64 and -0.51 to -0.55 deg for divide by 1, 2, 4 and 8, against -1.5,
+       -1.65, -1.05 and -1.0 deg. The drawing adds
+       0.04 to 0.09 deg to the schematic's phase.
+   * - R35
+     - low
+     - Deleting a drawn leaf's wire file also deletes routes that lie between leaves.
+     - The wire files of the mirrors held only the routes across their own leg arrays,
+       which the extraction now carries, so they are removed. wire_ota keeps the tap
+       route and the drain routes from the core to the mirror in each ota_divN. The
+       routes of rect, env, iref and vbn stay with the peak holds and bias trees, which
+       are still schematics.
+     - spice/ota_div1.spice to ota_div8.spice and spice/wire_ota.spice, read for this
+       review; the ac, ota_char and bank rows on the extracted mirrors in the CI run.
+
+The review reported R31 to R35 and no others; it was not asked to confirm the rest of the
+plan. It checked that Magic's 30 um limit on a MIM side is only a parameter check that the
+device generator does not call, which matters to the hold units of the peak holds.

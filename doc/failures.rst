@@ -338,3 +338,72 @@ Fix: the 500 Hz stack is 36 units of W=1, L=8: half the length of W=2 units for 
 channel current, and a quarter of the junction area. It draws 27.9 pA at fast_hot, and
 ch500 ripples 5.62 mV on 88.2 mV (6.4 %), with a release of 23.6 periods at slow_cold
 against 30 (bank_tone_500, `signoff sim` at each corner, commit e6e3dcb, extracted core).
+
+20. The drawn mirrors carry three to ten times the estimated wiring on d1 and d2
+--------------------------------------------------------------------------------
+
+The extraction of the first drawn mirrors (``signoff extract signoff/mirrors.toml``,
+layout of commit 9b0a357) put 13.0, 16.9, 16.4 and 29.6 fF of capacitance on d1 and d2
+of mirror_div1, _div2, _div4 and _div8, against the 3 fF of the old wire estimate and the
+9 fF that the plan allowed (three times the estimate).
+
+Cause: Magic counts the gate poly of every unit outside its channel, and the poly's
+coupling to the unit's own source and drain metal, as wiring of the gate net. Single
+units extracted alone give 0.75 fF for a W=1, L=4 unit and 0.59 fF for a W=2, L=2 unit
+with no gate contact, so a leg of two bottoms and three tops carries 3.3 fF, and a path of
+six to nine legs 13 to 29 fF before any bus is drawn. The estimate had counted only the
+route across the array.
+
+Fix: only the last top of each column has a gate contact, and the gates of a column join
+through poly bridges across the gaps between the units, which saved about 0.7 fF a unit.
+The drawn figures are within 1 fF of the floor of the units themselves, so the budget of
+9 fF is missed and stated. What the extra capacitance costs is judged by the mirror_phase
+rows (entry 21).
+
+21. Mirror poles under the floors of the plan
+---------------------------------------------
+
+The plan holds the NMOS mirror poles at 200 kHz or more and the turn-around at 100 kHz
+or more. The mirror_phase bench prints each as the single-pole equivalent of the phase at
+20 kHz, from d1 alone (NMOS) and from d2 alone less d1 alone (turn-around). On the
+schematic (``signoff sim signoff/mirrors.toml mirror_phase --corner C --schematic``, the
+deck and schematics of commit fae5efb) the NMOS poles of mirror_div2 and _div4 are
+184 and 186 kHz at tt and 168 and 169 kHz at fast_hot, already under the floor, while
+the turn-around poles are 107 to 128 kHz. On the extraction (signoff run of
+signoff/mirrors.toml in the CI run of commit fae5efb) the NMOS poles fall by 4 to 5 % and the
+turn-around poles by about 10 %, to 96.9 to 100.6 kHz for mirror_div2 and _div4 over the
+three corners.
+
+Cause: the self-cascode tops (W=2, L=2) add gate area on d1 and d2 at the same current,
+and pd carries 13.5 fF (_div4) to 26 fF (_div2) of drawn capacitance, 6.8 fF of it from
+the gate poly and its local-interconnect strap over the well of the turn-around in
+mirror_div4.
+
+Fix: none to the sizes, which also set the offset and the f0 spread (entry 9). The
+quantity that the floors protect is the excess phase that raises Q, and it is held
+directly: each mirror_phase row lets the drawing add at most 0.5 deg of lag at the
+highest centre frequency that uses the mirror, the share of ch2k's Q margin left to each
+loop OTA. The drawing adds 0.04 to 0.09 deg. The poles of mirror_div8 are half the
+others by design, since it carries half the current and serves the 500 Hz channel.
+
+22. The drawn mirrors slowed every bank simulation
+--------------------------------------------------
+
+One bank_ac run at tt, with no mismatch, spent 12.8 s in analysis with the schematic
+mirrors and 17.6 s with the extracted ones (ngspice's rusage, the run decks of
+``signoff sim signoff/bank.toml bank_ac --corner tt --samples 0`` at commit 40ca72c, with
+and without the mirrors' layout keys). The circuit grew from 10000 to 11720 equations.
+bank_tone_1k at tt took 125 s against 152 s (``signoff sim``, both at once on an idle
+machine).
+
+Cause: the 20 to 24 dummy devices of each mirror, every terminal on one supply, are real
+BSIM4 instances in the extraction (2020 of the new equations are theirs), and the
+coupling capacitance between nets adds entries to the matrix. Most of a bank_ac run is
+its operating point, which needs about 1500 iterations of gmin stepping.
+
+Fix: bank_ac solved the operating point twice, once for its idle check and once for the
+AC analysis. It now keeps the AC analysis's own operating point (ngspice's
+keepopinfo) and writes the idle levels from it, so a run takes about 24 s at tt against 37.7 s
+before the mirrors were drawn. In the CI run of commit fae5efb, set-up, tests and the
+bank's sign-off took 7889 CPU-s against 8060 before, and the bank's sign-off alone 7869
+CPU-s (README section 8).

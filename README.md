@@ -9,9 +9,10 @@ whose sources are joined by two triode PMOS diffusers, with its output current d
 series-parallel NMOS unit mirrors.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets every
-row of the locked limits at every corner, over mismatch and at the crossings, with the OTA
-core drawn and extracted in every OTA, and its Verilog-A model agrees with the
-transistors within 0.81 % in f0. Three channels an octave apart (500 Hz, 1 kHz and
+row of the locked limits at every corner and over mismatch, with the OTA core and the
+output mirrors drawn and extracted in every OTA, and its Verilog-A model agrees with the
+transistors within 0.85 % in f0. The crossings (section 5) ran with the core drawn and
+the mirrors as schematics. Three channels an octave apart (500 Hz, 1 kHz and
 2 kHz) share one input and one bias tree in the bank of section 7, which meets its own
 rows, the specification's limits carried to every channel, at the same three corners.
 The datasheet is doc/datasheet.rst, and section 8 gives the verdict of each
@@ -58,62 +59,73 @@ classifier must store env at idle as its reference rather than compare env with 
 
 ## 3. Results
 
-Every figure below comes from the run `signoff run signoff/duiband.toml` of commit
-12173b5, with the drawn ota_core extracted by Magic in every OTA and the other leaves as
-xschem netlists with junction areas and estimated wire loads. Figures of the model bench
-compare the Verilog-A model with those transistors at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C,
-high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
+Every figure below comes from the CI run of commit fae5efb (section 8), `signoff run
+signoff/duiband.toml` with the drawn ota_core and the drawn output mirrors extracted by
+Magic in every OTA, and the bias tree and peak hold as xschem netlists with junction
+areas and estimated wire loads. Figures of the model bench compare the Verilog-A model
+with those transistors at the same corner. The corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
 
 The rows of the specification are held as follows.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| centre frequency | 750 to 1250 Hz | 974.2 Hz | 824.7 Hz (slow_cold), 1138.9 Hz (fast_hot) | ac |
-| Q | 1.6 to 2.4 | 2.050 | 2.036 (slow_cold), 2.061 (fast_hot) | ac |
+| centre frequency | 750 to 1250 Hz | 972.3 Hz | 823.3 Hz (slow_cold), 1136.5 Hz (fast_hot) | ac |
+| Q | 1.6 to 2.4 | 2.060 | 2.044 (slow_cold), 2.072 (fast_hot) | ac |
 | Gm deviation over +-150 mV | 10 % | 0.91 % | 1.36 % (slow_cold) | gm |
-| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -86.3 dBc | -72.7 dBc (fast_hot) | hd3 |
+| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -88.1 dBc | -72.0 dBc (fast_hot) | hd3 |
 | supply current with iref | 1.0 uA (stretch 0.6) | 0.360 uA | tt only | supply |
 | output noise, 300 Hz to 3 kHz | 500 uV rms | 247 uV rms | tt only | noise |
-| OTA offset, divide by 4, 3 sigma | 50 mV | -35.3 to +33.1 mV | 50 samples at tt | offset |
-| envelope rise, 1 kHz burst | 50 mV | 95.5 mV | 73.8 mV (slow_cold) | burst |
-| rejection at 250 Hz | 10 dB | 16.9 dB | 13.1 dB (slow_cold) | burst |
-| rejection at 4 kHz | 10 dB | 21.1 dB | 18.0 dB (fast_hot) | burst |
-| ring-down after overload | 10 ms | 3.55 ms | 3.78 ms (slow_cold) | ringdown |
+| OTA offset, divide by 4, 3 sigma | 50 mV | -32.1 to +33.5 mV | 50 samples at tt | offset |
+| envelope rise, 1 kHz burst | 50 mV | 94.6 mV | 72.4 mV (slow_cold) | burst |
+| rejection at 250 Hz | 10 dB | 16.8 dB | 12.9 dB (slow_cold) | burst |
+| rejection at 4 kHz | 10 dB | 23.0 dB | 19.2 dB (fast_hot) | burst |
+| ring-down after overload | 10 ms | 3.57 ms | 3.79 ms (slow_cold) | ringdown |
 | bias start-up | 2 ms | 0.145 ms | 0.171 ms (slow_cold) | startup |
-| model f0 against transistors | 5 % | 0.79 % | 0.81 % (fast_hot) | model |
+| model f0 against transistors | 5 % | 0.82 % | 0.85 % (fast_hot) | model |
 
 The project adds the following rows of its own. The mismatch rows run at all three
 corners, with fixed seeds.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| envelope release after the 1 kHz burst | 30 ms | 18.1 ms | 18.1 ms (tt) | burst |
-| envelope ripple, last two periods of the 1 kHz burst | 10 mV | 4.93 mV | 5.93 mV (fast_hot) | burst |
-| envelope attack to within 10 % of the rise | 5 ms | 2.96 ms | 2.96 ms (tt) | burst |
-| model Q against transistors | 5 % | 1.73 % | 2.06 % (fast_hot) | model |
-| model envelope rise against transistors, peak detector alone | 10 % | 0.17 % | 0.20 % (slow_cold) | model |
-| model's own f0 | 750 to 1250 Hz | 966.5 Hz | 818.8 Hz (slow_cold), 1129.6 Hz (fast_hot) | model |
-| model's own Q | 1.6 to 2.4 | 2.015 | 2.006 (slow_cold), 2.018 (fast_hot) | model |
-| peak-detector step overshoot | 10 % | below 0.0001 % | below 0.0001 % (slow_cold) | peak_step |
-| peak-detector settling to 2 % | 1 ms | 0.39 ms | 0.46 ms (slow_cold) | peak_step |
-| Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.860 to 2.257 | 1.834 (slow_cold), 2.257 (tt) | ac |
-| f0, mean +- 3 sigma of 30 samples | 750 to 1250 Hz | 912 to 1032 Hz | 768.6 to 877.1 Hz (slow_cold), 1073.0 to 1200.8 Hz (fast_hot) | ac |
-| idle env against vcm, mean +- 3 sigma of 30 samples | +-50 mV | -36.1 to +35.8 mV | -36.8 to +36.5 mV (slow_cold) | ac |
-| OTA phase at 1 kHz, divide by 2 and 4 | -1 deg | -0.42 and -0.41 deg | -0.43 and -0.44 deg (slow_cold) | ota_char |
-| least leg V_SD during a full tone | 100 mV | | 162 mV (slow_cold, 10 samples) | headroom |
-| lowest bp and lp during a full tone | 0.12 V | | 0.173 V and 0.196 V (slow_cold, 10 samples) | headroom |
-| OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -35.3 to +33.1 mV | -36.0 mV (slow_cold) | offset |
-| OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -27.7 to +30.1 mV | +30.9 mV (fast_hot) | offset |
+| envelope release after the 1 kHz burst | 30 ms | 17.9 ms | 17.9 ms (tt) | burst |
+| envelope ripple, last two periods of the 1 kHz burst | 10 mV | 4.80 mV | 5.89 mV (fast_hot) | burst |
+| envelope attack to within 10 % of the rise | 5 ms | 2.27 ms | 2.27 ms (tt) | burst |
+| model Q against transistors | 5 % | 1.88 % | 2.25 % (fast_hot) | model |
+| model envelope rise against transistors, peak detector alone | 10 % | 0.28 % | 0.32 % (slow_cold) | model |
+| model's own f0 | 750 to 1250 Hz | 964.3 Hz | 817.1 Hz (slow_cold), 1126.9 Hz (fast_hot) | model |
+| model's own Q | 1.6 to 2.4 | 2.021 | 2.012 (slow_cold), 2.025 (fast_hot) | model |
+| peak-detector step overshoot | 10 % | below 0.0001 % | 0.0003 % (fast_hot) | peak_step |
+| peak-detector settling to 2 % | 1 ms | 0.37 ms | 0.44 ms (slow_cold) | peak_step |
+| Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.864 to 2.268 | 1.838 (slow_cold), 2.268 (tt) | ac |
+| f0, mean +- 3 sigma of 30 samples | 750 to 1250 Hz | 929 to 1018 Hz | 783.6 to 864.7 Hz (slow_cold), 1091.4 to 1184.1 Hz (fast_hot) | ac |
+| idle env against vcm, mean +- 3 sigma of 30 samples | +-50 mV | -35.7 to +29.9 mV | -36.6 to +30.6 mV (slow_cold) | ac |
+| OTA phase at 1 kHz, divide by 2 and 4 | -1 deg | -0.45 and -0.45 deg | -0.47 and -0.47 deg (slow_cold) | ota_char |
+| least leg V_SD during a full tone | 100 mV | | 173 mV (slow_cold, 10 samples) | headroom |
+| lowest bp and lp during a full tone | 0.12 V | | 0.175 V and 0.163 V (slow_cold, 10 samples) | headroom |
+| OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -32.1 to +33.5 mV | +34.2 mV (fast_hot) | offset |
+| OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -30.5 to +31.9 mV | +32.6 mV (fast_hot) | offset |
+
+Against the run of commit 12173b5, which simulated the mirrors' schematics with their
+estimated wire loads, the drawn mirrors lowered f0 by 0.2 % and raised Q by 0.5 % at tt,
+added 0.03 deg of lag to the OTA phase at 1 kHz, lowered the envelope rise by 1 to 2 %
+(72.4 against 73.8 mV at slow_cold), the low-side rejection at slow_cold from 13.1 to
+12.9 dB and HD3 at fast_hot from -72.7 to -72.0 dBc, and shortened the attack at tt from
+2.96 to 2.27 ms. The extracted mirrors are new devices and draw new mismatch samples, so
+the 3-sigma ends moved by up to 17 Hz in f0 and 0.011 in Q, in both directions.
 
 The three planted faults are caught in the same runs. The diffuser cut to one unit in the
 drawn core (signoff/duiband.toml) gives a Gm deviation of 23.2 to 29.7 % over the three
-corners against the 10 % limit. The mirror generator with the series depth and top count
-of its output legs swapped (signoff/duiband.toml) raises the Q of both views together, so
-the model still agrees with the transistors, but the model's own Q is 2.919 to 2.934
-against 2.4. A diffuser well tied to the wrong source fails lvs of signoff/ota_core.toml.
+corners against the 10 % limit. The mirror generator and the mirror script with the
+series depth and top count of their output legs swapped (signoff/duiband.toml) raise the
+Q of both views together, so the model still agrees with the transistors, but the
+model's own Q is 2.930 to 2.949 against 2.4. A diffuser well tied to the wrong source
+fails lvs of signoff/ota_core.toml, and the mirrors' leg rows taken in the wrong path
+order fail lvs of signoff/mirrors.toml.
 
 Two design targets are missed, although their rows are met. The divide-by-4 OTA offset is
-36 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
+34 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
 (doc/failures.rst, entry 5). The centre frequency moves by -15.3 % and +16.9 % over the
 corners against a 15 % target, because the kit's corners of cap_mim_m3_1 alone give -10
 and +12.5 % (entry 6). With no mismatch the offset is 0.92 mV (divide by 4) and 1.31 mV (divide by 2) at tt,
@@ -121,26 +133,28 @@ and at most 1.17 and 1.66 mV at fast_hot (offset bench with `--samples 0`, schem
 systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
 The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
-extracted core).
-The sign-off run of signoff/duiband.toml, its planted faults included, took 172 s of wall
-time in the CI run of commit 4a6dfa3 (section 8) on eight cores, and CI prints this time
-on every run.
+extracted core, commit 12173b5).
+The sign-off run of signoff/duiband.toml, its planted faults included, took 179 s of wall
+time and 1267 CPU-s in the CI run of commit fae5efb (section 8) on eight cores, and CI
+prints both on every run.
 
-## 4. Drawn OTA core
+## 4. Drawn cells
 
 ota_core is drawn by `layout/ota_core.tcl` on the kit's Magic device generators, with
 every unit of the schematic as its own device. The legs and the local diode stand in one
 common-centroid row (dummy, A B A B, diode, diode, B A B A, dummy), each unit a column
 of its 8/16 um device and its 8/4 um top. The two pair-and-diffuser groups sit below in
-two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2 as drawn. `make layout`
-writes build/layout/ota_core.gds, and `make layout-png` draws the picture below.
+two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2 as drawn.
+`make core-layout` writes build/layout/ota_core.gds and its LEF, and `make layout-png`
+draws the picture below and that of section 4.1.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
 signoff/ota_core.toml signs off the drawn core alone (signoff run at commit a3f23ea,
 verdict PASS): drc, lvs and pex pass, ota_core.area_um2 is 4135.2 um2 (111.3 x 37.2 um),
 the extracted wiring is 565.4 fF, and the gm bench on the extracted core gives 0.45 to
-1.36 % of Gm deviation at tt, slow_cold and fast_hot.
+1.36 % of Gm deviation at tt, slow_cold and fast_hot. The same figures, and a LEF that
+passes the lef check, come from the CI run of commit fae5efb.
 
 The table compares the extracted core with its schematic in the channel, from
 `signoff sim signoff/duiband.toml ac ota_char --corner C --samples 0`, with and without
@@ -152,6 +166,65 @@ phase lead, so Q falls slightly, as expected.
 | tt | 974.17 / 975.10 Hz | 2.0500 / 2.0518 | -0.09 % | -0.416 / -0.439 deg | -0.415 / -0.438 deg |
 | slow_cold | 824.66 / 825.34 Hz | 2.0360 / 2.0375 | -0.07 % | -0.431 / -0.456 deg | -0.435 / -0.456 deg |
 | fast_hot | 1138.90 / 1140.10 Hz | 2.0607 / 2.0624 | -0.08 % | -0.390 / -0.418 deg | -0.388 / -0.417 deg |
+
+### 4.1 Output mirrors
+
+`layout/mirror.tcl` draws mirror_div1, _div2, _div4 and _div8, one cell a run, with the
+division given by the Makefile (`make mirror-layout`). It holds the diode legs' and the
+output legs' series depth and top count as separate numbers, as xschem/mirror_gen.py
+does, so a script that disagrees with its generator fails lvs. Each path's legs stand in
+one row of identical columns, two W=1, L=4 units in series under the W=2, L=2 tops, with
+the output legs at the centroid of the diode legs (divide by 4: in in out in in) and a
+dummy leg at each end. The d1 row above and the d2 row below are mirror images about the
+PMOS turn-around, which lies on the cell's centre line in its own well, diode and output
+units alternating, with a dummy at each end. Only the last top of a column has a gate
+contact, and the gates of a column join through poly, because a contact on every unit
+adds about 0.7 fF to d1 or d2. The picture shows the four cells, divide by 1 on the
+left.
+
+![mirror family layout](doc/mirror_layout.png)
+
+signoff/mirrors.toml signs off the four cells (CI run of commit fae5efb, verdict PASS,
+9 s): drc, lvs, pex and lef pass, and one row for each mirror judges the phase of
+I(out) behind I(d2) - I(d1) at the highest centre frequency that uses it (mirror_phase
+bench, inputs at 20 nA, out held at vcm). Each limit is the schematic's phase at
+fast_hot less 0.5 deg, the lag that each loop OTA of ch2k may add before its Q over
+mismatch reaches 2.4. The bench also prints the NMOS pole (d1 driven alone) and the
+turn-around pole (d2 alone against d1 alone) as the single-pole equivalents of the phase
+at 20 kHz. The schematic figures are from `signoff sim signoff/mirrors.toml mirror_phase
+--corner C --schematic` on the same deck and schematics.
+
+| mirror | frequency | limit | phase, extracted / schematic, tt | slow_cold | fast_hot | NMOS pole, extracted, tt | turn-around pole, extracted, tt |
+|---|---|---|---|---|---|---|---|
+| mirror_div1 | 2 kHz | -1.5 deg | -1.052 / -0.984 | -1.024 / -0.959 | -1.100 / -1.028 | 206 kHz | 115 kHz |
+| mirror_div2 | 2 kHz | -1.65 deg | -1.226 / -1.143 | -1.195 / -1.115 | -1.281 / -1.194 | 176 kHz | 99.3 kHz |
+| mirror_div4 | 1 kHz | -1.05 deg | -0.614 / -0.571 | -0.599 / -0.558 | -0.641 / -0.596 | 177 kHz | 98.1 kHz |
+| mirror_div8 | 500 Hz | -1.0 deg | -0.521 / -0.482 | -0.511 / -0.473 | -0.547 / -0.506 | 106 kHz | 56.0 kHz |
+
+The drawing adds 0.04 to 0.09 deg of lag. Two floors of the plan are missed on the
+extraction, although every row is met: the NMOS poles of mirror_div2 and _div4 are 160 to
+188 kHz over the corners against 200 kHz (184 and 186 kHz at tt already on the
+schematic), and their turn-around poles 96.9 to 100.6 kHz against 100 kHz
+(doc/failures.rst, entry 21). mirror_div8 carries half the current and serves the 500 Hz
+channel, so its poles are half the others by design. The extraction puts 13.1, 17.1,
+16.5 and 29.8 fF on d1 of the four cells, against 9 fF in the plan, most of it the gate
+poly of the units themselves (entry 20).
+
+### 4.2 Drawn cells
+
+Every drawn leaf is listed below. Each script writes its GDS and LEF into build/layout
+(`make layout`), each LEF passes signoff's lef check, and the area is signoff's
+CELL.area_um2 from lvs (CI run of commit fae5efb). The device count is what lvs matches
+(dummies dropped), with the devices drawn in brackets. The bias trees and peak holds are
+still schematics with estimated wire loads (signoff/pending).
+
+| cell | script | devices | area | size | LEF |
+|---|---|---|---|---|---|
+| ota_core | layout/ota_core.tcl | 32 (36) | 4135.2 um2 | 111.3 x 37.0 um | build/layout/ota_core.lef |
+| mirror_div1 | layout/mirror.tcl | 80 (104) | 3189.3 um2 | 107.9 x 29.3 um | build/layout/mirror_div1.lef |
+| mirror_div2 | layout/mirror.tcl | 72 (92) | 1727.6 um2 | 69.1 x 24.7 um | build/layout/mirror_div2.lef |
+| mirror_div4 | layout/mirror.tcl | 62 (86) | 1182.9 um2 | 40.0 x 29.3 um | build/layout/mirror_div4.lef |
+| mirror_div8 | layout/mirror.tcl | 102 (126) | 1612.8 um2 | 54.6 x 29.3 um | build/layout/mirror_div8.lef |
 
 ## 5. Crossings
 
@@ -248,99 +321,109 @@ Every tap's cascode holds its drain current against the swing of the OTA it feed
 the diode's gate line carries only DC, so the 250 mV overload of one channel does not
 reach the others: the mean tap current of every ch500 and ch2k OTA moves by 5.5e-5 %
 at most during a 250 mV, 1 kHz tone, against the 1 % row (bank_overload at fast_hot,
-extracted core, run of commit 28117cc in the table below).
+extracted core and mirrors, the run of the table below).
 
-Every figure below comes from the run `signoff run signoff/bank.toml` of commit 28117cc,
-which ended in SIGNOFF PASS with 44 of 44 rows met and its planted fault caught (ch2k's
-OTA_Q given ÷1, which bank_ac's Q row of ch2k finds). The drawn ota_core is extracted by
-Magic in every OTA of the bank; the other leaves are xschem netlists with junction areas
-and estimated wire loads. The run of commit 9ec43fd, with the same circuit, gave the same
-figures. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
+Every figure below comes from `signoff run signoff/bank.toml` in the CI run of commit
+fae5efb (section 8), which ended in SIGNOFF PASS with 44 of 44 rows met and its planted
+fault caught (ch2k's OTA_Q given ÷1, which bank_ac's Q row of ch2k finds at 1.022 to
+1.035). The drawn ota_core and the drawn output mirrors are extracted by Magic in every
+OTA of the bank; bias_bank and the peak holds are xschem netlists with junction areas and
+estimated wire loads. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
 ÷8 OTA) at each corner. The tone benches drive a 100 mV-peak tone through 10 kOhm; each
 off-centre deck also runs the judged channel's own 20 ms centre tone, and a rejection
 is the ratio of the two envelope rises.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre_frequency_500 | 375 to 625 Hz | 487.9 | 413.1 | 570.3 |
-| centre_frequency_1k | 750 to 1250 Hz | 974.2 | 824.7 | 1138.9 |
-| centre_frequency_2k | 1500 to 2500 Hz | 1940.5 | 1644.2 | 2266.7 |
-| quality_factor_500 | 1.6 to 2.4 | 2.005 | 1.998 | 2.010 |
-| quality_factor_1k | 1.6 to 2.4 | 2.050 | 2.036 | 2.061 |
-| quality_factor_2k | 1.6 to 2.4 | 2.100 | 2.082 | 2.116 |
-| centre_frequency_500_mismatch | 375 to 625 Hz | 454.1 to 517.5 | 382.4 to 439.9 | 534.7 to 601.8 |
-| centre_frequency_1k_mismatch | 750 to 1250 Hz | 918.8 to 1023.9 | 774.7 to 869.3 | 1080.3 to 1192.3 |
-| centre_frequency_2k_mismatch | 1500 to 2500 Hz | 1834.8 to 2060.2 | 1547.8 to 1752.7 | 2156.6 to 2392.9 |
-| quality_factor_500_mismatch | 1.6 to 2.4 | 1.766 to 2.229 | 1.746 to 2.231 | 1.789 to 2.221 |
-| quality_factor_1k_mismatch | 1.6 to 2.4 | 1.836 to 2.242 | 1.809 to 2.239 | 1.865 to 2.240 |
-| quality_factor_2k_mismatch | 1.6 to 2.4 | 1.930 to 2.316 | 1.902 to 2.309 | 1.962 to 2.311 |
-| coverage_dip | at most 6 dB | 4.624 | 4.627 | 4.627 |
-| envelope_rise_500 | at least 50 mV | 97.22 | 75.83 | 88.19 |
-| envelope_ripple_500 | at most 10 mV | 4.417 | 3.291 | 5.616 |
-| envelope_attack_500 | at most 10 ms | 4.479 | 2.608 | 4.285 |
-| envelope_release_500 | at most 30 periods | 23.29 | 23.62 | 13.20 |
-| hd3_500 | at most -34 dBc | -86.93 | -77.78 | -75.55 |
-| rejection_500_low | at least 10 dB | 17.00 | 13.18 | 17.64 |
-| rejection_500_high | at least 10 dB | 19.35 | 19.29 | 16.65 |
-| envelope_rise_1k | at least 50 mV | 95.53 | 73.71 | 86.24 |
-| envelope_ripple_1k | at most 10 mV | 4.930 | 3.696 | 5.931 |
-| envelope_attack_1k | at most 5 ms | 2.961 | 1.363 | 2.164 |
-| envelope_release_1k | at most 30 periods | 18.11 | 17.21 | 11.16 |
-| hd3_1k | at most -34 dBc | -86.92 | -78.78 | -73.01 |
-| rejection_1k_low | at least 10 dB | 16.92 | 13.03 | 17.51 |
-| rejection_1k_high | at least 10 dB | 21.13 | 21.61 | 18.02 |
-| envelope_rise_2k | at least 50 mV | 93.66 | 71.03 | 84.41 |
-| envelope_ripple_2k | at most 10 mV | 4.314 | 3.243 | 4.946 |
-| envelope_attack_2k | at most 5 ms | 1.635 | 1.184 | 1.575 |
-| envelope_release_2k | at most 30 periods | 21.97 | 20.45 | 14.23 |
-| hd3_2k | at most -34 dBc | -81.73 | -76.16 | -68.64 |
-| rejection_2k_low | at least 10 dB | 17.01 | 13.06 | 17.51 |
-| rejection_2k_high | at least 10 dB | 24.69 | 27.06 | 20.52 |
-| ringdown_500 | at most 10 ms | 4.994 | 5.891 | 4.277 |
-| ringdown_1k | at most 10 ms | 2.509 | 2.958 | 2.149 |
-| ringdown_2k | at most 10 ms | 1.264 | 1.489 | 1.084 |
-| bias_startup | at most 2 ms | 0.538 | 0.617 | 0.429 |
-| bias_coupling | at most 1 % | 3.2e-07 | 7.9e-07 | 5.5e-05 |
+| centre_frequency_500 | 375 to 625 Hz | 487.4 | 412.8 | 569.7 |
+| centre_frequency_1k | 750 to 1250 Hz | 972.3 | 823.3 | 1136.5 |
+| centre_frequency_2k | 1500 to 2500 Hz | 1931.5 | 1637.6 | 2255.3 |
+| quality_factor_500 | 1.6 to 2.4 | 2.009 | 2.001 | 2.015 |
+| quality_factor_1k | 1.6 to 2.4 | 2.060 | 2.044 | 2.072 |
+| quality_factor_2k | 1.6 to 2.4 | 2.119 | 2.097 | 2.138 |
+| centre_frequency_500_mismatch | 375 to 625 Hz | 459.2 to 517.2 | 387.1 to 439.7 | 540.0 to 601.5 |
+| centre_frequency_1k_mismatch | 750 to 1250 Hz | 923.6 to 1032.1 | 779.1 to 877.1 | 1084.9 to 1200.5 |
+| centre_frequency_2k_mismatch | 1500 to 2500 Hz | 1821.6 to 2043.6 | 1537.0 to 1739.0 | 2140.9 to 2372.9 |
+| quality_factor_500_mismatch | 1.6 to 2.4 | 1.788 to 2.261 | 1.766 to 2.269 | 1.815 to 2.246 |
+| quality_factor_1k_mismatch | 1.6 to 2.4 | 1.820 to 2.332 | 1.789 to 2.332 | 1.855 to 2.322 |
+| quality_factor_2k_mismatch | 1.6 to 2.4 | 1.956 to 2.293 | 1.925 to 2.281 | 1.989 to 2.297 |
+| coverage_dip | at most 6 dB | 4.607 | 4.612 | 4.609 |
+| envelope_rise_500 | at least 50 mV | 96.55 | 75.08 | 88.14 |
+| envelope_ripple_500 | at most 10 mV | 4.416 | 3.212 | 5.600 |
+| envelope_attack_500 | at most 10 ms | 4.482 | 2.605 | 4.294 |
+| envelope_release_500 | at most 30 periods | 23.11 | 23.38 | 13.19 |
+| hd3_500 | at most -34 dBc | -88.36 | -78.28 | -75.02 |
+| rejection_500_low | at least 10 dB | 16.92 | 13.07 | 17.62 |
+| rejection_500_high | at least 10 dB | 20.23 | 20.62 | 17.22 |
+| envelope_rise_1k | at least 50 mV | 94.59 | 72.39 | 86.21 |
+| envelope_ripple_1k | at most 10 mV | 4.800 | 3.639 | 5.891 |
+| envelope_attack_1k | at most 5 ms | 2.274 | 1.358 | 2.168 |
+| envelope_release_1k | at most 30 periods | 17.95 | 16.89 | 11.17 |
+| hd3_1k | at most -34 dBc | -88.59 | -79.76 | -72.32 |
+| rejection_1k_low | at least 10 dB | 16.80 | 12.84 | 17.47 |
+| rejection_1k_high | at least 10 dB | 23.03 | 24.72 | 19.20 |
+| envelope_rise_2k | at least 50 mV | 91.88 | 68.44 | 84.08 |
+| envelope_ripple_2k | at most 10 mV | 4.245 | 3.137 | 4.930 |
+| envelope_attack_2k | at most 5 ms | 1.637 | 1.183 | 1.581 |
+| envelope_release_2k | at most 30 periods | 21.53 | 19.65 | 14.18 |
+| hd3_2k | at most -34 dBc | -81.21 | -76.91 | -68.11 |
+| rejection_2k_low | at least 10 dB | 16.80 | 12.69 | 17.40 |
+| rejection_2k_high | at least 10 dB | 30.76 | 36.71 | 23.62 |
+| ringdown_500 | at most 10 ms | 5.003 | 5.900 | 4.286 |
+| ringdown_1k | at most 10 ms | 2.516 | 2.966 | 2.156 |
+| ringdown_2k | at most 10 ms | 1.271 | 1.496 | 1.091 |
+| bias_startup | at most 2 ms | 0.537 | 0.616 | 0.429 |
+| bias_coupling | at most 1 % | 2.6e-7 | 5.2e-7 | 5.5e-5 |
 | supply_current | at most 1.2 uA | 1.090 | row at tt | row at tt |
-| output_noise_500 | at most 500 uV rms | 257.6 | row at tt | row at tt |
-| output_noise_1k | at most 500 uV rms | 246.8 | row at tt | row at tt |
-| output_noise_2k | at most 500 uV rms | 276.2 | row at tt | row at tt |
-| ota_offset_div8 | -50 to 50 mV | -29.80 to 36.37 | -30.43 to 36.42 | -30.05 to 37.32 |
+| output_noise_500 | at most 500 uV rms | 257.8 | row at tt | row at tt |
+| output_noise_1k | at most 500 uV rms | 247.2 | row at tt | row at tt |
+| output_noise_2k | at most 500 uV rms | 276.6 | row at tt | row at tt |
+| ota_offset_div8 | -50 to 50 mV | -34.03 to 31.40 | -34.90 to 31.61 | -34.11 to 31.97 |
 
-The least margins are ch500's f0 at slow_cold over mismatch (382.4 Hz against 375 Hz),
-ch2k's Q over mismatch at tt (2.316 against 2.4) and the low-side rejections at slow_cold
-(13.0 to 13.2 dB against 10 dB). The bank's sign-off took 1095 s of wall time on the 8
-cores of this machine with nothing else running (1040 s in CI, section 8), against the
-15 minutes estimated in the architecture (section 9.4): its 93 AC runs each solve the
-operating point of the whole bank twice (about 35 s a run), and the seven tone decks take
-80 to 290 s a corner.
+The least margins are ch1k's Q over mismatch (2.332 against 2.4 at tt and slow_cold),
+ch500's f0 at slow_cold over mismatch (387.1 Hz against 375 Hz) and the low-side
+rejections at slow_cold (12.7 to 13.1 dB against 10 dB). Against the run of commit
+28117cc, with the mirrors' schematics, ch2k's Q over mismatch fell from 2.316 to 2.293
+and ch1k's rose from 2.242 to 2.332: the extracted mirrors are new devices that draw new
+mismatch samples, while the nominal Q of every channel rose by 0.2 to 1 %. The bank's
+sign-off took 1022 s of wall time and 7869 CPU-s in CI (section 8), against the 15 minutes
+estimated in the architecture (section 9.4). Each of its 93 AC runs solves the operating
+point once, which takes about 1500 iterations of gmin stepping, and the seven tone decks
+take 90 to 350 s a corner with the extracted mirrors, against about 27 s for an AC run,
+all on 8 busy cores (doc/failures.rst, entry 22).
 
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran once on a fresh clone of commit 4a6dfa3 beside `../shared`, with an
-empty HOME, on the 8 cores of this machine. It exited with 0 after 1243 s of wall time:
+CI (`.ci/run`) ran once on a fresh clone of commit fae5efb beside a copy of `../shared`,
+with an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited
+with 0 after 1242 s of wall time and 9211 CPU-s (8869 s user, 341 s sys, 2.56 CPU-hours):
 the 200 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
-PASS.
+PASS. The wall and CPU time of each configuration are those that the Makefile prints
+(bash's `time` over `signoff run`).
 
-| configuration | rows and faults | wall time |
-|---|---|---|
-| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1040 s |
-| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 172 s |
-| signoff/ota_core.toml | DRC, LVS, extraction and 2 of 2 rows, 1 planted fault caught | 16 s |
+| configuration | rows and faults | wall time | CPU time |
+|---|---|---|---|
+| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1022 s | 7869 s |
+| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 179 s | 1267 s |
+| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 9 s | 27 s |
+| signoff/ota_core.toml | DRC, LVS, extraction, LEF and 2 of 2 rows, 1 planted fault caught | 14 s | 28 s |
 
-The bank's figures in that run are the same as those of section 7 (run of commit
-28117cc), row for row. The channel's figures were not compared one by one with those of
-section 3 in that run. `signoff/pending` holds three rows of the project's own and no
-row of a configuration: the bank's model netlist and its envelope record (section 9.5 of
-the architecture, later work), and the channel model's ripple on the 250 mV tone at sf, 1.62 V,
-0 C, which no row judges (section 6).
+Set-up, tests and the bank's sign-off took 7889 CPU-s, against 8060 CPU-s in a CI run of
+commit 30f8c59, before the mirrors were drawn and before bank_ac solved its operating
+point once. The bank's and the channel's figures of sections 3 and 7 are those of this
+run. `signoff/pending` holds no row of a configuration. It holds the rows of the
+project's own that are not built yet: the drawn bias trees and peak holds with their
+configuration (architecture, section 10), the modes and the drawn tops (sections 11 and
+8), the bank's model netlist and its envelope record (section 9.5, later work), and the
+channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judges
+(section 6).
 
 ## 9. Commands
 
 The first command runs the whole channel's tone bursts at tt and prints the envelope
 figures, and the second runs one bank bench at one corner. The third runs the
-measurement tests and the whole sign-off, as CI does. The next two write the GDS of the
-drawn core and compile the model. The last six run outside CI: the crossings take about
+measurement tests and the whole sign-off, as CI does. The next two write the GDS and LEF
+of the drawn cells and compile the model. The last six run outside CI: the crossings take about
 half an hour on four cores for each view, the model records a few minutes, the plots,
 which install matplotlib in `build/venv`, about five minutes, and the ratio sweep, the
 pfet_01v8 kink and the leak stacks a few minutes each; each writes its record in
@@ -370,14 +453,14 @@ the Python packages in `build/venv` and then runs `make test`.
 |---|---|
 | xschem/   | leaf schematics, and the scripts that generate the regular ones |
 | spice/    | hand-written levels above the leaves, and estimated wire loads |
-| layout/   | Magic script of the drawn OTA core, and the script of its picture |
+| layout/   | Magic scripts of the drawn cells, their shared drawing primitives, and the script of their pictures |
 | model/    | Verilog-A laws of the channel model and its netlist |
 | benches/  | ngspice testbenches, one for each row group, and the model bench's block decks in benches/model |
 | duiband/  | measurements run after the benches, the model fits and the model bench (Python) |
 | tests/    | measurement tests, with synthetic cases in tests/cases |
 | sweeps/   | design sweeps and the crossings, recorded in doc/records |
-| signoff/  | sign-off configurations of the channel, the drawn core and the bank, locked limits and the pending list |
-| doc/      | datasheet, design review, design failures, records, plots and the layout picture, with doc/plots.py |
+| signoff/  | sign-off configurations of the channel, the drawn core, the drawn mirrors and the bank, locked limits and the pending list |
+| doc/      | datasheet, design review, design failures, records, plots and the layout pictures, with doc/plots.py |
 
 The symmetric diffuser follows the Krummenacher linearized OTA as described in
 "Design of an operational transconductance amplifier for the implementation of analog
