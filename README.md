@@ -115,7 +115,7 @@ added 0.03 deg of lag to the OTA phase at 1 kHz, lowered the envelope rise by 1 
 2.96 to 2.27 ms. The extracted mirrors are new devices and draw new mismatch samples, so
 the 3-sigma ends moved by up to 17 Hz in f0 and 0.011 in Q, in both directions.
 
-The three planted faults are caught in the same runs. The diffuser cut to one unit in the
+The four planted faults are caught in the same CI run. The diffuser cut to one unit in the
 drawn core (signoff/duiband.toml) gives a Gm deviation of 23.2 to 29.7 % over the three
 corners against the 10 % limit. The mirror generator and the mirror script with the
 series depth and top count of their output legs swapped (signoff/duiband.toml) raise the
@@ -210,7 +210,7 @@ channel, so its poles are half the others by design. The extraction puts 13.1, 1
 16.5 and 29.8 fF on d1 of the four cells, against 9 fF in the plan, most of it the gate
 poly of the units themselves (entry 20).
 
-### 4.2 Drawn cells
+### 4.2 Cell list
 
 Every drawn leaf is listed below. Each script writes its GDS and LEF into build/layout
 (`make layout`), each LEF passes signoff's lef check, and the area is signoff's
