@@ -70,20 +70,22 @@ core-layout: build/layout/ota_core.gds
 
 mirror-layout: $(MIRRORS:%=build/layout/%.gds)
 
-build/layout/ota_core.gds: layout/ota_core.tcl layout/primitives.tcl
+# Magic run of one cell's script, its log beside the GDS, $(1) the cell and
+# $(2) any variables the script reads
+define draw_cell
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ota_core.tcl \
-	  < /dev/null > ota_core.log 2>&1 || { tail -20 ota_core.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/ota_core.log; exit 1; }
+	cd build/layout && $(2) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  < /dev/null > $(1).log 2>&1 || { tail -20 $(1).log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$(1).log; exit 1; }
+endef
+
+build/layout/ota_core.gds: layout/ota_core.tcl layout/primitives.tcl
+	$(call draw_cell,ota_core)
 
 # mirror.tcl draws the division that it is given in DIVISION
 build/layout/mirror_div%.gds: layout/mirror.tcl layout/primitives.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	cd build/layout && DIVISION=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mirror.tcl \
-	  < /dev/null > mirror_div$*.log 2>&1 || { tail -20 mirror_div$*.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/mirror_div$*.log; exit 1; }
+	$(call draw_cell,mirror_div$*,DIVISION=$*)
 
 # pictures for the documents, drawn by KLayout's Python module
 layout-png: doc/ota_core_layout.png doc/mirror_layout.png
