@@ -635,7 +635,7 @@ mirror_div8   layout/mirror.tcl      1612.8      54.6 x 29.3     102 (126)
 
 In ota_core the legs and the local diode stand in one common-centroid row, and the two
 pair-and-diffuser groups sit below in two n-wells tied to s1 and s2. The extracted wiring
-is 565.4 fF.
+is 565.4 fF (pex of the same CI run).
 
 .. image:: ota_core_layout.png
    :width: 480px
@@ -643,8 +643,9 @@ is 565.4 fF.
 In each mirror the legs of a path stand in one row, the output legs at the centroid of
 the diode legs and a dummy leg at each end, the d1 and d2 rows mirrored about the PMOS
 turn-around, whose diode and output units alternate in their own well. The extracted
-wiring is 195.4, 142.2, 94.7 and 127.4 fF for divide by 1, 2, 4 and 8, of which 13.1,
-17.1, 16.5 and 29.8 fF lie on d1, most of it the units' own gate poly. The drawing adds
+wiring (pex of the same CI run) is 195.4, 142.2, 94.7 and 127.4 fF for divide by 1, 2, 4
+and 8, of which 13.1, 17.1, 16.5 and 29.8 fF lie on d1, most of it the units' own gate
+poly. The drawing adds
 0.04 to 0.09 deg of lag to each mirror at the highest centre frequency that uses it
 (mirror_phase bench, README section 4.1). The picture shows divide by 1, 2, 4 and 8 from
 left to right.
