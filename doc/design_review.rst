@@ -462,7 +462,9 @@ runs named below are the CI run of commit fae5efb unless stated otherwise.
        family alone (core-layout, mirror-layout).
      - CI run: the bank's sign-off took 1022 s and 7869 CPU-s, and set-up,
        tests and the bank 7889 CPU-s against 8060 before the mirrors were drawn; the
-       whole CI 1242 s and 9211 CPU-s. signoff/mirrors.toml took 9 s. README section 8 gives each configuration's wall and CPU
+       whole CI 1242 s and 9211 CPU-s. signoff/mirrors.toml took 9 s. A second CI
+       run (commit ef95c56) took 8717 CPU-s for set-up, tests and the same bank, and
+       10101 CPU-s (2.81 h) in all, so the bank's budget is listed in signoff/pending. README section 8 gives each configuration's wall and CPU
        time. The drawn mirrors slow each bank run (doc/failures.rst, entry 22).
    * - R34
      - medium

@@ -394,29 +394,39 @@ all on 8 busy cores (doc/failures.rst, entry 22).
 
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran once on a fresh clone of commit fae5efb beside a copy of `../shared`,
-with an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited
-with 0 after 1242 s of wall time and 9211 CPU-s (8869 s user, 341 s sys, 2.56 CPU-hours):
-the 200 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
+CI (`.ci/run`) ran on a fresh clone of commit ef95c56 beside a copy of `../shared`, with
+an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited with 0
+after 1356 s of wall time and 10101 CPU-s (9729 s user, 372 s sys, 2.81 CPU-hours): the
+200 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
 PASS. The wall and CPU time of each configuration are those that the Makefile prints
 (bash's `time` over `signoff run`).
 
 | configuration | rows and faults | wall time | CPU time |
 |---|---|---|---|
-| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1022 s | 7869 s |
-| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 179 s | 1267 s |
-| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 9 s | 27 s |
-| signoff/ota_core.toml | DRC, LVS, extraction, LEF and 2 of 2 rows, 1 planted fault caught | 14 s | 28 s |
+| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1129 s | 8700 s |
+| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 188 s | 1331 s |
+| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 8 s | 25 s |
+| signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core and mirror_div2, 2 of 2 rows, 1 planted fault caught | 16 s | 28 s |
 
-Set-up, tests and the bank's sign-off took 7889 CPU-s, against 8060 CPU-s in a CI run of
-commit 30f8c59, before the mirrors were drawn and before bank_ac solved its operating
-point once. The bank's and the channel's figures of sections 3 and 7 are those of this
-run. `signoff/pending` holds no row of a configuration. It holds the rows of the
-project's own that are not built yet: the drawn bias trees and peak holds with their
+The CI run of commit fae5efb, with the same circuits and benches, gave the same figures,
+which sections 3, 4 and 7 quote, in 1242 s and 9211 CPU-s (bank 1022 s and 7869 CPU-s,
+duiband 179 s and 1267 CPU-s, mirrors 9 s and 27 CPU-s, ota_core 14 s and 28 CPU-s).
+Since then only the Makefile's Magic rule, the fault patch's line numbers, the documents
+and the ota_core configuration changed; the last now simulates the gm bench's mirror_div2
+from its extraction too, with the same gm figures.
+
+Set-up, tests and the bank's sign-off took 7889 CPU-s in the first run and 8717 CPU-s in
+the second, against 8060 CPU-s in a CI run of commit 30f8c59, before the mirrors were
+drawn and before bank_ac solved its operating point once. The same bank work thus varies
+by about 10 % from run to run on this machine, more than its margin to the old figure;
+signoff/pending lists it (doc/failures.rst, entry 22).
+
+`signoff/pending` holds no row of a configuration. It holds the items of the project's
+own that are not built or not met: the drawn bias trees and peak holds with their
 configuration (architecture, section 10), the modes and the drawn tops (sections 11 and
-8), the bank's model netlist and its envelope record (section 9.5, later work), and the
+8), the bank's model netlist and its envelope record (section 9.5, later work), the
 channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judges
-(section 6).
+(section 6), and the bank's CPU time above.
 
 ## 9. Commands
 
