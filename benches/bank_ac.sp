@@ -11,6 +11,7 @@ vsig   src  0  dc 0.28 ac 1
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

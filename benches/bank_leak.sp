@@ -38,6 +38,7 @@ xcut_2k   vss vss rcut_2k cut_2k         peak_hold_2k
 
 .control
 set num_threads=1
+option klu
 
 * env near its crest during a 100 mV tone, then near idle
 foreach level 370 300

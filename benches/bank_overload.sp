@@ -14,6 +14,7 @@ bsig   src  0  v = 0.28 + 0.25 * sin(2 * pi * 1k * (time - 1m)) * (time > 1m) * 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -18,6 +18,7 @@ vsig   src  0    pwl(0 0 100u 0.28)
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

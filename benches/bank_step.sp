@@ -12,6 +12,7 @@ vsig   src  0  pwl(0 0.28 1m 0.28 1.01m 0.38)
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

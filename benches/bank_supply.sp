@@ -11,6 +11,7 @@ vsig   src  0  dc 0.28
 
 .control
 set num_threads=1
+option klu
 
 * from a transient, so a false operating point cannot hide a latched state
 tran 10u 3m 0 20u

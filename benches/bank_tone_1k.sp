@@ -12,6 +12,7 @@
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

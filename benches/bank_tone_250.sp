@@ -10,6 +10,7 @@
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

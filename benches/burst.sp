@@ -13,6 +13,7 @@ bsig   src  0  v = 0.28 + 0.1 * sin(2 * pi * ftone * (time - 1m)) * (time > 1m) 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

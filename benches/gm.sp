@@ -21,6 +21,7 @@ vhold  out  vcm  0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 dc vd -0.16 0.16 2m

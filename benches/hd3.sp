@@ -11,6 +11,7 @@ vsig   src  0  dc 0.28 sin(0.28 0.1 1k)
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

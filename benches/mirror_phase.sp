@@ -50,6 +50,7 @@ xd8t   vdd vss vcm d1l d2l ol                                drive ac1=0 ac2=1
 
 .control
 set num_threads=1
+option klu
 
 * 500 Hz, 1 kHz and 2 kHz in one sweep, one operating point
 ac lin 4 500 2000

@@ -17,6 +17,7 @@ xota2  vdd vss itap2 vcm out2 out2                           ota_div2
 
 .control
 set num_threads=1
+option klu
 op
 let offset_mv = (v(out4) - v(vcm)) * 1000
 let offset_div2_mv = (v(out2) - v(vcm)) * 1000

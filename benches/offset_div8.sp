@@ -22,6 +22,7 @@ xota8  vdd vss itap8 vcm out8 out8                                     ota_div8
 
 .control
 set num_threads=1
+option klu
 op
 let offset_mv = (v(out8) - v(vcm)) * 1000
 print offset_mv

@@ -20,6 +20,7 @@ vhold4 out4 hold 0
 
 .control
 set num_threads=1
+option klu
 
 * output conductance from the output held 10 mV either side of vcm
 dc vstep -10m 10m 20m

@@ -33,6 +33,7 @@ xpeak  vdd vss itap_pk vbn bp env                           peak_detector
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

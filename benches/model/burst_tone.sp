@@ -14,6 +14,7 @@ bsig   src  0    v = 0.28 + amplitude * sin(2 * pi * ftone * (time - 1m)) * (tim
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set noaskquit

@@ -22,6 +22,7 @@ xdut   vdd vss vcm vin bp lp env    duiband_model
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set noaskquit

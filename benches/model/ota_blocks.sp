@@ -37,6 +37,7 @@ xota4  vdd vss itap4 inp4 inn4 out4                         ota_div4
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set noaskquit

@@ -15,6 +15,7 @@ xhold  vss vbn rect env                                     peak_hold
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set noaskquit

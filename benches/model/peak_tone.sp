@@ -19,6 +19,7 @@ cenv   env  vss  1p
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 set noaskquit
