@@ -14,7 +14,7 @@ NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated layout core-layout mirror-layout layout-png model test signoff burst ratio-sweep kink leak-stack crossings model-records plots clean
+.PHONY: all netlists generated layout core-layout mirror-layout hold-layout bias-layout layout-png model test signoff burst ratio-sweep kink leak-stack crossings model-records env-coupling plots clean
 
 all: netlists generated model
 
@@ -62,13 +62,19 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 MIRRORS    := mirror_div1 mirror_div2 mirror_div4 mirror_div8
+HOLDS      := peak_hold peak_hold_500 peak_hold_2k
+TREES      := bias_tree bias_bank
 
-layout: core-layout mirror-layout
+layout: core-layout mirror-layout hold-layout bias-layout
 
 # Each family has its own target, so a fault's build redraws its family alone.
 core-layout: build/layout/ota_core.gds
 
 mirror-layout: $(MIRRORS:%=build/layout/%.gds)
+
+hold-layout: $(HOLDS:%=build/layout/%.gds)
+
+bias-layout: $(TREES:%=build/layout/%.gds)
 
 # Magic run of one cell's script, its log beside the GDS, $(1) the cell and
 # $(2) any variables the script reads
@@ -87,14 +93,27 @@ build/layout/ota_core.gds: layout/ota_core.tcl layout/primitives.tcl
 build/layout/mirror_div%.gds: layout/mirror.tcl layout/primitives.tcl
 	$(call draw_cell,mirror_div$*,DIVISION=$*)
 
+# peak_hold.tcl and bias.tcl draw the cell that they are given in CELL
+$(HOLDS:%=build/layout/%.gds): build/layout/%.gds: layout/peak_hold.tcl layout/primitives.tcl
+	$(call draw_cell,$*,CELL=$*)
+
+$(TREES:%=build/layout/%.gds): build/layout/%.gds: layout/bias.tcl layout/primitives.tcl
+	$(call draw_cell,$*,CELL=$*)
+
 # pictures for the documents, drawn by KLayout's Python module
-layout-png: doc/ota_core_layout.png doc/mirror_layout.png
+layout-png: doc/ota_core_layout.png doc/mirror_layout.png doc/peak_hold_layout.png doc/bias_layout.png
 
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $@ $<
 
 doc/mirror_layout.png: $(MIRRORS:%=build/layout/%.gds) layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $@ $(MIRRORS:%=build/layout/%.gds)
+
+doc/peak_hold_layout.png: $(HOLDS:%=build/layout/%.gds) layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $@ $(HOLDS:%=build/layout/%.gds)
+
+doc/bias_layout.png: $(TREES:%=build/layout/%.gds) layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $@ $(TREES:%=build/layout/%.gds)
 
 # ---------------------------------------------------------------- channel model
 # OpenVAF compiles each Verilog-A law into an OSDI library for ngspice.
@@ -126,6 +145,11 @@ crossings: netlists layout model
 	$(PYTHON) sweeps/crossings.py
 	$(PYTHON) sweeps/crossings.py --schematic
 	$(PYTHON) sweeps/crossings.py --model
+
+# share of bp in env through the peak OTA, from the bank's 1 kHz tone at
+# fast_hot, outside CI
+env-coupling: netlists layout
+	$(PYTHON) sweeps/env_coupling.py
 
 # envelope against tone frequency and amplitude on the model, outside CI,
 # with transistor runs at tt to compare

@@ -11,6 +11,7 @@ import numpy as np
 
 from duiband import MeasurementError
 from duiband.ac import centre_and_q
+from duiband.bank import TAPS as BANK_TAPS
 from duiband.bank import post_bank_ac, post_bank_noise, post_bank_startup
 from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
@@ -30,6 +31,7 @@ IDLE_WINDOW = 0.5e-3
 IDLE_OFFSET_LIMIT = 0.05
 GM_SPAN = 0.15
 RAMP_END = 100e-6
+TREE_RECORD = 3e-3
 STEP_TIME = 2e-3
 STEP_BAND = 0.02
 
@@ -125,6 +127,15 @@ def post_startup(folder, out):
     out.add("startup_ms", 1e3 * startup_time(time, currents, RAMP_END))
 
 
+def post_tree_startup(folder, out):
+    path = folder / "tree_startup.txt"
+    channel = [f"i(vtap_{ota})" for ota in ("in", "q", "fb", "i", "pk")]
+    time, *currents = read_table(path, ["time"] + channel + BANK_TAPS)
+    check_span(path, time, RAMP_END, TREE_RECORD, "time")
+    out.add("startup_tree_ms", 1e3 * startup_time(time, currents[:len(channel)], RAMP_END))
+    out.add("startup_bank_ms", 1e3 * startup_time(time, currents[len(channel):], RAMP_END))
+
+
 def post_peak_step(folder, out):
     path = folder / "peak_step.txt"
     time, env = read_table(path, ["time", "v(env)"])
@@ -160,6 +171,7 @@ BENCHES = {
     "burst": post_burst,
     "ringdown": post_ringdown,
     "startup": post_startup,
+    "tree_startup": post_tree_startup,
     "peak_step": post_peak_step,
     "noise": post_noise,
     "headroom": post_headroom,

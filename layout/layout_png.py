@@ -23,11 +23,19 @@ SHOWN = [
     (68, 20),   # met1
     (68, 44),   # via1
     (69, 20),   # met2
+    (69, 44),   # via2
+    (70, 20),   # met3
+    (89, 44),   # capm
+    (70, 44),   # via3
+    (71, 20),   # met4
     (68, 5),    # met1 port labels
     (69, 5),    # met2 port labels
+    (70, 5),    # met3 port labels
+    (71, 5),    # met4 port labels
 ]
 
 WIDTH = 2400
+HEIGHT = 1200
 GAP_UM = 10.0
 
 
@@ -54,6 +62,8 @@ def main(png, *gds_files):
         gds = os.path.join(folder, "family.gds")
         box = side_by_side(gds_files, gds)
         height = max(200, int(WIDTH * box.height() / box.width() * 1.1))
+        width = WIDTH if height <= HEIGHT else int(WIDTH * HEIGHT / height)
+        height = min(height, HEIGHT)
 
         view = lay.LayoutView()
         view.load_layout(gds, True)
@@ -74,7 +84,7 @@ def main(png, *gds_files):
         view.set_config("apply-text-trans", "true")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(png, WIDTH, height)
+        view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 * ------------------------------------------------------------------------------
 * wire_bias_tree.spice
-* Estimated wire loads of bias_tree
+* Estimated routes from bias_tree to the channel
 * ------------------------------------------------------------------------------
 
-* Taken at 0.1 fF/um of met1. iref runs about 40 um to its pad route, and vbn
-* about 100 um across the tree to the leak sink of the peak detector.
+* Plain capacitors to vss at 0.1 fF/um of met1 for the runs outside the drawn
+* tree, whose own gate lines come from its extraction. iref runs about 40 um
+* to its pad route, and vbn about 100 um from the tree to the leak stack of
+* the peak hold.
 .subckt wire_bias_tree vss iref vbn
 cwiref  iref  vss   4f
 cwvbn   vbn   vss  10f

@@ -159,3 +159,16 @@ def test_bank_noise_each_channel(capsys, tmp_path):
 def test_bank_noise_missing_channel_fails(capsys, tmp_path):
     write_noise(tmp_path, {"500": 2.1e-4, "2k": 3.3e-4})
     fails(capsys, "bank_noise", tmp_path, "noise_1k.txt")
+
+
+# ---------------------------------------------------------------- tree_startup post
+def test_tree_startup_each_tree(capsys):
+    figures, _ = passes(capsys, "tree_startup", CASES / "tree_startup_known")
+    # 0.0667 ms on OTA_FB of the channel tree, 0.25 ms on OTA_FB of ch1k,
+    # ln(20) time constants to 5 %
+    assert figures["startup_tree_ms"] == pytest.approx(0.0667 * np.log(20), rel=0.01)
+    assert figures["startup_bank_ms"] == pytest.approx(0.25 * np.log(20), rel=0.01)
+
+
+def test_tree_startup_truncated_fails(capsys):
+    fails(capsys, "tree_startup", CASES / "tree_startup_truncated", "truncated run")

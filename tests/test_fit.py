@@ -385,7 +385,8 @@ def test_census_counts_each_capacitor_size():
     assert channel.mim[("bp", 24.54, 24.54)] == 7
     assert channel.mim[("lp", 24.54, 24.54)] == 7
     assert channel.mim[("lp", 14.02, 14.02)] == 1
-    assert close(channel.plain["env"], 21e-15, 1e-9)
+    assert close(channel.plain["env"], 3.5e-15, 1e-9)
+    assert close(channel.plain["xpeak.rect"], 3.5e-15, 1e-9)
     kinds = sorted(cell for cell, _ in channel.blocks)
     assert kinds == ["ota_div1", "ota_div2", "ota_div2", "ota_div4", "ota_div4", "peak_hold"]
 

@@ -268,6 +268,25 @@ def bank_startup_cases():
           {name: values[cut] for name, values in columns.items()})
 
 
+def tree_startup_cases():
+    time = np.linspace(0, 3e-3, 301)
+    late = np.clip(time - 100e-6, 0, None)
+    columns = {"time": time}
+    # the channel tree's taps settle within 0.2 ms, the bank tree's slowest
+    # (OTA_FB of ch1k) has a time constant of 0.25 ms
+    for ota, tau in (("in", 0.05e-3), ("q", 0.06e-3), ("fb", 0.0667e-3), ("i", 0.05e-3), ("pk", 0.04e-3)):
+        columns[f"i(vtap_{ota})"] = 10e-9 * (1 - np.exp(-late / tau))
+    for channel in BANK:
+        for ota in ("in", "q", "fb", "i", "pk"):
+            tau = 0.25e-3 if (channel, ota) == ("1k", "fb") else 0.1e-3
+            columns[f"i(vtap_{ota}_{channel})"] = 10e-9 * (1 - np.exp(-late / tau))
+    write("tree_startup_known", "tree_startup.txt", columns)
+
+    cut = time <= 2e-3
+    write("tree_startup_truncated", "tree_startup.txt",
+          {name: values[cut] for name, values in columns.items()})
+
+
 def bank_tone_cases():
     # ch500's own tone, ten periods of 500 Hz from 1 ms, then 80 ms of tail
     time = np.linspace(0, 101e-3, 2526)
@@ -364,6 +383,7 @@ if __name__ == "__main__":
     peak_step_cases()
     bank_ac_cases()
     bank_startup_cases()
+    tree_startup_cases()
     bank_tone_cases()
     bank_step_cases()
     bank_overload_cases()
