@@ -413,3 +413,49 @@ a finished operating point brought the operating point down to 5 iterations (6.3
 analysis against 17.6 s) in a scratch run, but the bias nodes alone did not help, and a
 generated list of 728 flattened node names would break with any change of the netlist, so
 it was not adopted.
+
+23. The extracted hold is 4.4 % larger than its MIM units
+---------------------------------------------------------
+
+The model bench fits 10.34 pF on env at tt with the peak hold drawn, against 9.91 pF
+with its schematic (``signoff sim signoff/duiband.toml model --corner tt`` at commit
+2f6b1ac, and the CI run of commit fae5efb). The extraction of peak_hold holds 451.6 fF
+from env to vss as wiring, and the hold droop rows read about 4.4 % under the schematic
+(5.09 against 5.32 mV for the 1 kHz hold at tt).
+
+Cause: Magic extracts the metal4 strap over the bottom plate of each MIM unit as wiring,
+about 107 fF for each 35 um unit. A scratch extraction of the generator's 2 x 2 array
+alone gave 431 fF of the 451.6 fF. The top plate lies between the strap and the bottom
+plate on env's own net, so most of that capacitance is not in the silicon, and the
+drawn hold is likely nearer 9.9 pF than 10.3 pF.
+
+Fix: none in the drawing, since the capacitance lies inside the kit's own MIM cell. The
+rows are judged on what sign-off extracts. The droop rows keep margin for the 4.4 %
+either way: their least figure is 3.01 mV against 2.12 to 2.34 mV, and their greatest
+9.35 mV (the 500 Hz hold at fast_hot, 3 sigma) would become about 9.8 mV against 10 mV.
+The channel's release is 4 % longer and its ripple 4 % smaller than with the schematic
+hold (burst bench at tt: 18.66 against 17.95 ms, 4.62 against 4.80 mV).
+
+24. A short rectifier let one mismatch sample droop 10.3 mV
+-----------------------------------------------------------
+
+With the rectifier at W=0.42, L=0.15, the 500 Hz hold drooped 6.43 mV in one period at
+fast_hot with rect at vss, but one of the 30 mismatch samples drooped 10.26 mV, over the
+10 mV ripple row, and the next four 7.5 to 8.5 mV (signoff run of signoff/bias_hold.toml
+at commit 2f6b1ac). The 3 sigma statistic of the row, 9.35 mV, hid the tail.
+
+Cause: with rect low between crests, the rectifier holds env on its source with its gate
+and drain at rect, so it leaks from env by its off current. At L=0.15 that current is
+short-channel leakage, exponential in a threshold whose mismatch is large on 0.063 um2
+of gate. A scratch deck of 30 rectifiers with mismatch at ff, 1.98 V, 70 C, env at
+0.37 V and rect at vss gave a median of 0.65 pA but up to 20 pA; at L=0.5 the 30 ranged
+from 0.94 to 2.53 pA and at L=1 from 0.87 to 2.19 pA. The 500 Hz hold draws only
+27.5 pA from its stack there, so 20 pA more nearly doubles its droop.
+
+Fix: the rectifier is W=0.42, L=0.5. The 500 Hz hold's droop at fast_hot is 6.61 mV and
+7.02 mV at 3 sigma, the greatest sample 6.90 mV (``signoff sim signoff/bias_hold.toml
+hold_droop --corner fast_hot --samples 30``). The rectifier works in weak inversion at the
+same current, so its transconductance and the peak loop are unchanged, and rect gains
+about 1 fF of gate. The peak loop settles in 0.454 and 0.332 ms at slow_cold and
+fast_hot, and the burst bench at tt gives the same rise, ripple, release and attack to
+within 0.2 % (``signoff sim signoff/duiband.toml``, peak_step and burst).

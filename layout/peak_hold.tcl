@@ -15,7 +15,7 @@ dict with plans $cell {}
 
 # ---------------------------------------------------------------- unit sizes
 set rect_w          0.42
-set rect_l          0.15
+set rect_l          0.5
 set hold_side       35
 
 # ---------------------------------------------------------------- kit offsets
@@ -90,7 +90,7 @@ lassign [measure $last_cell polycont] - contact_low - contact_high
 set shift [expr {($gate_low + $gate_high) / 2.0}]
 set contact_drop [expr {$shift - ($contact_low + $contact_high) / 2.0}]
 lassign [measure $rect_cell ndiff] - rect_low - rect_high
-lassign [measure $rect_cell polycont] - - - rect_contact_high
+lassign [measure $rect_cell polycont] - rect_contact_low - rect_contact_high
 lassign [measure $hold_cell metal3] plate_left plate_bottom plate_right plate_top
 lassign [measure $hold_cell mimcap] cap_left - cap_right cap_top
 lassign [measure $hold_cell metal4] - - - strip_top
@@ -199,6 +199,8 @@ port_label env metal4 [expr {$cap_left + 0.2}] $bar_low [expr {$cap_left + 2.2}]
 place_unit $rect_cell M1 0 $rect_x $rect_y
 set half_l [expr {$rect_l / 2.0}]
 draw_rect locali [expr {$rect_x + $half_l + $li_in}] [expr {$rect_y + $rect_high}] \
+    [expr {$rect_x + $half_l + $li_out}] [expr {$rect_y + $rect_contact_high}]
+draw_rect locali $rect_x [expr {$rect_y + $rect_contact_low}] \
     [expr {$rect_x + $half_l + $li_out}] [expr {$rect_y + $rect_contact_high}]
 set low [expr {$rect_y + $rect_low}]
 set high [expr {$rect_y + $rect_high}]

@@ -10,7 +10,7 @@ from pathlib import Path
 from sheet import Sheet
 
 # ---------------------------------------------------------------- sizes
-RECT = (0.42, 0.15)
+RECT = (0.42, 0.5)
 LEAK = (2, 8)
 LEAK_ROWS = 6
 HOLD = (35, 35)
@@ -45,8 +45,9 @@ def build(cell):
 
     # rectifier
     sheet.fet("nfet_01v8", 300, -1000, "rect", "rect", "env", "vss", *RECT, name="M1")
-    sheet.text(420, -1060, "rectifier, smallest device to keep rect light,\n"
-                           "diode rather than follower for phase margin")
+    sheet.text(420, -1060, "rectifier, narrow to keep rect light, diode rather than follower\n"
+                           "for phase margin. L=0.5 because a 0.15 um device leaks up to 20 pA\n"
+                           "from env at fast_hot with mismatch, against 2.5 pA at L=0.5")
 
     # hold capacitor
     for index in range(HOLD_UNITS):
