@@ -68,6 +68,13 @@ it.
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
 
+env also carries about 1.4 % of bp, which reaches it through the input capacitance of
+the peak OTA, so env flattens while bp rises and steepens while bp falls. Between the
+crests of the 1 kHz, 100 mV tone at fast_hot, env_1k's slope fits -6.48 mV/ms of leak plus
+1.39 % of bp_1k's slope, with a residual of 0.14 mV/ms rms against 9.11 mV/ms
+(doc/records/env_coupling.txt, ``make env-coupling``, bank_tone_1k on the extracted
+leaves at commit COMMIT_COUPLING). The ripple stays about one period's droop.
+
 env is the bare hold node, so its load must be capacitive. Every testbench loads it with
 1 pF. A further 1 pF lengthens the attack and the release by about 10 %, because the hold
 is 8.8 pF at fast_hot, the least of the three corners. A DC leakage of the load moves the
@@ -620,18 +627,24 @@ Every drawn cell is a short Magic script on the kit's device generators, with ev
 of the schematic as its own device, and writes its GDS and LEF into build/layout. The
 table lists the drawn cells with their area (CELL.area_um2 of lvs), their size from the
 LEF and the devices that lvs matches, with the devices drawn, dummies included, in
-brackets (CI run of commit fae5efb). Area is reported and gates nothing. The bias trees
-and the peak holds are not drawn yet.
+brackets (CI run of commit COMMIT_FINAL). Area is reported and gates nothing. Every
+leaf of the channel and of the bank is drawn, and both simulate every leaf from its
+extraction. The tops of the channel and the bank are not drawn yet.
 
-============  =====================  ==========  ==============  ==========
-cell          script                 area um2    size um         devices
-============  =====================  ==========  ==============  ==========
-ota_core      layout/ota_core.tcl    4135.2      111.3 x 37.0    32 (36)
-mirror_div1   layout/mirror.tcl      3189.3      107.9 x 29.3    80 (104)
-mirror_div2   layout/mirror.tcl      1727.6      69.1 x 24.7     72 (92)
-mirror_div4   layout/mirror.tcl      1182.9      40.0 x 29.3     62 (86)
-mirror_div8   layout/mirror.tcl      1612.8      54.6 x 29.3     102 (126)
-============  =====================  ==========  ==============  ==========
+=============  =====================  ==========  ==============  ==========
+cell           script                 area um2    size um         devices
+=============  =====================  ==========  ==============  ==========
+ota_core       layout/ota_core.tcl    4135.2      111.3 x 37.0    32 (36)
+mirror_div1    layout/mirror.tcl      3189.3      107.9 x 29.3    80 (104)
+mirror_div2    layout/mirror.tcl      1727.6      69.1 x 24.7     72 (92)
+mirror_div4    layout/mirror.tcl      1182.9      40.0 x 29.3     62 (86)
+mirror_div8    layout/mirror.tcl      1612.8      54.6 x 29.3     102 (126)
+peak_hold      layout/peak_hold.tcl   6354.6      85.0 x 74.7     35 (35)
+peak_hold_500  layout/peak_hold.tcl   6354.6      85.0 x 74.7     41 (41)
+peak_hold_2k   layout/peak_hold.tcl   6354.6      85.0 x 74.7     23 (23)
+bias_tree      layout/bias.tcl        2493.2      56.1 x 44.0     54 (90)
+bias_bank      layout/bias.tcl        5063.7      56.1 x 89.6     144 (220)
+=============  =====================  ==========  ==============  ==========
 
 In ota_core the legs and the local diode stand in one common-centroid row, and the two
 pair-and-diffuser groups sit below in two n-wells tied to s1 and s2. The extracted wiring
@@ -652,6 +665,28 @@ left to right.
 
 .. image:: mirror_layout.png
    :width: 600px
+
+In each peak hold the four hold units stand as one 2 x 2 block on a vss sheet, the leak
+stack as one column beside it on a single poly gate line (vbn), and the rectifier at the
+top corner, clear of the env bar. The extraction puts 451.6 fF of wiring on env, most of
+it inside the kit's MIM array (doc/failures.rst, entry 23), and 0.056 fF between rect and
+env. Each hold's droop in one period of its centre frequency, rect at vss and vbn from a
+drawn tree, is 3.09 to 7.38 mV over the corners and 3.01 to 7.64 mV at 3 sigma over
+mismatch, against at least 2.12 to 2.34 mV and at most 10 mV (README section 4.2). The
+picture shows peak_hold, _500 and _2k from left to right.
+
+.. image:: peak_hold_layout.png
+   :width: 600px
+
+In each bias tree the eight diode units stand at the centre of four active columns, each
+tap's eight units as two quads mirrored about them, the cascodes in a row of their own
+above, and dummy units around the array. vbn carries 68.8 fF (bias_tree) and 189.6 fF
+(bias_bank) of wiring. Every tap starts within 5 % of its final current 0.055 to 0.097 ms
+(bias_tree) and 0.230 to 0.344 ms (bias_bank) after a 100 us ramp, against 2 ms (README
+section 4.3). The picture shows bias_tree and bias_bank.
+
+.. image:: bias_layout.png
+   :width: 480px
 
 11. Verification
 ----------------

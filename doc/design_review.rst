@@ -425,9 +425,9 @@ Before the leaves were drawn, the plan for drawing them (every leaf by a short M
 script, with its LEF, signed off in a configuration of kind analog and put back into the
 channel and the bank) was reviewed by reading the plan, the generators, the levels above
 and the sign-off configurations, with hand calculation. R33 adds a run of bank_ac at tt
-with and without its separate operating point. R32 and the bias and hold rows of R34
-belong to the peak holds and bias trees, which are not drawn yet (signoff/pending). The
-runs named below are the CI run of commit fae5efb unless stated otherwise.
+with and without its separate operating point. The mirror rows name the CI run of commit
+fae5efb, and R32 and the bias and hold rows of R34 the CI run of commit COMMIT_FINAL,
+unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +452,20 @@ runs named below are the CI run of commit fae5efb unless stated otherwise.
        three corners against 2.4, with the mirrors simulated from the patched drawing. The patched
        copy's mirrors pass drc and lvs (``signoff run signoff/mirrors.toml --only
        drc,lvs`` in a copy with the patch applied, commit bea8365).
+   * - R32
+     - high
+     - A peak hold alone, with vbn from a fixed source, cannot pass a droop row at three
+       corners: a fixed gate voltage lets the stack current rise about nine times at
+       fast_hot (about 45 mV a period against the 10 mV ripple row) and fall to about a
+       tenth at slow_cold (0.5 mV a period against the 2.2 mV that the 30-period release
+       needs).
+     - The hold_droop bench takes vbn from a drawn tree under the 10 nA PTAT reference,
+       as the channel does, so the leak is a ratio of the stack to the diode. The trees
+       and the holds share signoff/bias_hold.toml.
+     - hold_droop rows at tt, slow_cold and fast_hot: 3.09 to 6.61 mV (500 Hz, 2 ms),
+       4.06 to 7.38 mV (1 kHz, 1 ms, on either tree) and 3.30 to 5.71 mV (2 kHz, 0.5 ms)
+       against at least 2.34, 2.25 and 2.12 mV and at most 10 mV; over 30 mismatch
+       samples at slow_cold and fast_hot, 3.01 to 7.64 mV at 3 sigma.
    * - R33
      - medium
      - Nine more extracted cells, fault builds that redraw every layout and the bank's
@@ -479,16 +493,34 @@ runs named below are the CI run of commit fae5efb unless stated otherwise.
        -0.60 to -0.64 and -0.51 to -0.55 deg for divide by 1, 2, 4 and 8, against -1.5,
        -1.65, -1.05 and -1.0 deg. The drawing adds
        0.04 to 0.09 deg to the schematic's phase.
+   * - R34
+     - medium
+     - A bias tree's tap-current row passes on any tree that passes lvs, and so would a
+       peak hold's DC leak row.
+     - signoff/bias_hold.toml judges what the drawing changes: the start-up of every tap
+       after a 100 us ramp of vdd and iref, each tap into a core-like pfet_01v8 diode,
+       against the 2 ms start-up rows, since the gate lines' capacitance sets it; and each
+       hold's droop in one period with its extracted stack junctions (R32).
+     - tree_startup rows: 0.055 to 0.097 ms (bias_tree) and 0.230 to 0.344 ms
+       (bias_bank) over the three corners, against 2 ms; the schematic gives 0.053 to
+       0.096 and 0.225 to 0.337 ms. The hold rows of R32. The planted fault
+       tap_source_open (one tap unit's source strap left out) is refused by lvs on both
+       trees.
    * - R35
      - low
      - Deleting a drawn leaf's wire file also deletes routes that lie between leaves.
      - The wire files of the mirrors held only the routes across their own leg arrays,
        which the extraction now carries, so they are removed. wire_ota keeps the tap
-       route and the drain routes from the core to the mirror in each ota_divN. The
-       routes of rect, env, iref and vbn stay with the peak holds and bias trees, which
-       are still schematics.
-     - spice/ota_div1.spice to ota_div8.spice and spice/wire_ota.spice, read for this
-       review; the ac, ota_char and bank rows on the extracted mirrors in the CI run.
+       route and the drain routes from the core to the mirror in each ota_divN. The three
+       wire_peak_hold files are replaced by spice/wire_peak.spice in each peak detector,
+       which keeps rect's 40 um run from the peak OTA (3.5 fF) and env's 40 um run to the
+       OTA's input (3.5 fF), while the 21 fF estimated over the hold array goes with the
+       drawing. wire_bias_tree and wire_bias_bank keep iref's pad route (4 fF) and vbn's
+       run to the leak stacks (10 fF, 30 fF in the bank) in the level above.
+     - spice/ota_div1.spice to ota_div8.spice, spice/peak_detector*.spice and the wire
+       files, read for this review; the ac, ota_char and bank rows on the extracted
+       mirrors in the CI run of commit fae5efb, and every row of duiband and the bank on
+       every leaf extracted in the CI run of commit COMMIT_FINAL.
 
 The review reported R31 to R35 and no others; it was not asked to confirm the rest of the
 plan. It checked that Magic's 30 um limit on a MIM side is only a parameter check that the

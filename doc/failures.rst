@@ -414,6 +414,15 @@ analysis against 17.6 s) in a scratch run, but the bias nodes alone did not help
 generated list of 728 flattened node names would break with any change of the netlist, so
 it was not adopted.
 
+Every deck but the two noise decks now solves with KLU (``option klu``), which gives the
+same figures as the default sparse solver (bank_ac magnitudes within 2e-8 relative, tone
+waveforms within 1e-5 mV) in about two thirds of the time: a bank_ac run at tt took 14.5 s
+against 23.0 s, and bank_tone_1k at fast_hot 104 s against 161 s (the run decks of
+``signoff sim`` at commit 2f6b1ac, run by hand, four at once). With every leaf extracted,
+the CI run of commit 8f509e1 took 5839 CPU-s for set-up, tests and the bank's sign-off,
+against 8060 CPU-s before the mirrors were drawn, and the bank's sign-off alone 849 s of
+wall time and 5817 CPU-s. .noise keeps the default solver, because KLU breaks it.
+
 23. The extracted hold is 4.4 % larger than its MIM units
 ---------------------------------------------------------
 
@@ -431,8 +440,9 @@ drawn hold is likely nearer 9.9 pF than 10.3 pF.
 
 Fix: none in the drawing, since the capacitance lies inside the kit's own MIM cell. The
 rows are judged on what sign-off extracts. The droop rows keep margin for the 4.4 %
-either way: their least figure is 3.01 mV against 2.12 to 2.34 mV, and their greatest
-9.35 mV (the 500 Hz hold at fast_hot, 3 sigma) would become about 9.8 mV against 10 mV.
+either way: their least figure is 3.01 mV against 2.12 to 2.34 mV, and their greatest,
+7.64 mV (the 1 kHz hold at fast_hot, 3 sigma, with the rectifier of entry 24), would
+become about 8.0 mV against 10 mV.
 The channel's release is 4 % longer and its ripple 4 % smaller than with the schematic
 hold (burst bench at tt: 18.66 against 17.95 ms, 4.62 against 4.80 mV).
 

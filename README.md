@@ -146,7 +146,7 @@ common-centroid row (dummy, A B A B, diode, diode, B A B A, dummy), each unit a 
 of its 8/16 um device and its 8/4 um top. The two pair-and-diffuser groups sit below in
 two n-wells tied to s1 and s2, drawn as mirror images, each 136.5 um2 as drawn.
 `make core-layout` writes build/layout/ota_core.gds and its LEF, and `make layout-png`
-draws the picture below and that of section 4.1.
+draws the picture below and those of sections 4.1 to 4.3.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
@@ -210,13 +210,96 @@ channel, so its poles are half the others by design. The extraction puts 13.1, 1
 16.5 and 29.8 fF on d1 of the four cells, against 9 fF in the plan, most of it the gate
 poly of the units themselves (entry 20).
 
-### 4.2 Cell list
+### 4.2 Peak holds
 
-Every drawn leaf is listed below. Each script writes its GDS and LEF into build/layout
-(`make layout`), each LEF passes signoff's lef check, and the area is signoff's
-CELL.area_um2 from lvs (CI run of commit fae5efb). The device count is what lvs matches
-(dummies dropped), with the devices drawn in brackets. The bias trees and peak holds are
-still schematics with estimated wire loads (signoff/pending).
+`layout/peak_hold.tcl` draws peak_hold, peak_hold_500 and peak_hold_2k, the cell given
+by the Makefile (`make hold-layout`). The four 35 um hold units stand as one 2 x 2 block
+on a metal3 sheet that ties their bottom plates to vss, and their top plates rise into
+a metal4 env bar along the top of the block. The leak stack is one column of units
+beside the block, its gates joined in poly from unit to unit into one vbn line with a
+single contact under the last unit, and its terminals zigzag down the column in metal1
+to a substrate tap. The rectifier sits at the top corner, beyond the end of the env bar,
+so that rect runs about 8 um to the cell edge and stays clear of env. The three cells
+differ only in the stack (30 units of W=2, 36 of W=1 and 18 of W=2, all L=8).
+
+![peak hold family layout](doc/peak_hold_layout.png)
+
+signoff/bias_hold.toml judges each hold's droop: env falls for one period of the
+channel's centre frequency from its level on the 100 mV tone, with rect held at vss and
+vbn from a drawn tree under the 10 nA PTAT reference (hold_droop bench), since the leak
+is a ratio of the stack to the tree's diode and tracks the corner only then. The limit
+is at most the 10 mV ripple row and at least (rise - 5 mV)/30, so that env returns
+within 5 mV of idle in the 30 periods of the release row, with the channel's least rise
+at slow_cold. The 1 kHz hold is judged on both trees, and every row again over 30
+mismatch samples at slow_cold and fast_hot (mean and 3 sigma). The table gives the
+droop of the CI run of commit COMMIT_FINAL, extracted against schematic (`signoff sim
+signoff/bias_hold.toml hold_droop --corner C --schematic`).
+
+| hold | period | limits | tt, extracted / schematic | slow_cold | fast_hot | 3 sigma over mismatch |
+|---|---|---|---|---|---|---|
+| peak_hold_500 | 2 ms | 2.34 to 10 mV | 4.09 / 4.28 | 3.09 / 3.22 | 6.61 / 6.95 | 3.01 to 7.02 |
+| peak_hold on bias_tree | 1 ms | 2.25 to 10 mV | 5.10 / 5.33 | 4.06 / 4.23 | 7.38 / 7.76 | 3.95 to 7.64 |
+| peak_hold on bias_bank | 1 ms | 2.25 to 10 mV | 5.10 / 5.33 | 4.06 / 4.23 | 7.38 / 7.76 | 3.94 to 7.57 |
+| peak_hold_2k | 0.5 ms | 2.12 to 10 mV | 4.14 / 4.33 | 3.30 / 3.44 | 5.71 / 6.00 | 3.19 to 5.91 |
+
+The drawn holds droop about 4.4 % less than their schematics because the extraction
+puts 451.6 fF of wiring on env, most of it inside the kit's MIM array, where Magic counts
+the metal4 strap over the bottom plate (doc/failures.rst, entry 23). The coupling from
+rect to env is 0.056 fF of wiring in the extraction and 0.158 fF with the rectifier's own
+overlap (hold_droop bench), about 0.016 mV of ripple for rect's 1 V swing. The rectifier
+is W=0.42, L=0.5, because at L=0.15 its off current from env gave one of 30 mismatch
+samples of the 500 Hz hold 10.26 mV of droop at fast_hot (entry 24).
+
+### 4.3 Bias trees
+
+`layout/bias.tcl` draws bias_tree and bias_bank (`make bias-layout`). The units stand in
+four active columns between two dummy columns, with a dummy row at each end. The eight
+diode units form the centre rows, and each row pair above and below holds one tap in the
+inner column pair and another in the outer pair, mirrored about the centre, so that
+every tap's eight units are two quads at (+-x, +-y) about the diode. Drains face drains
+and sources face a shared substrate tap column. Each active column's gates join in poly
+down the column and take one contact in the centre gap, where vbn joins the four columns
+in metal2. Each tap's drains meet on a metal2 track in its rows and climb on a metal3
+trunk to its cascode. The cascodes and the cascode diode stand turned in one row above
+the array, their gates joined in poly as the iref line. The map of bias_tree's upper
+half is given below (D diode, d dummy); the lower half is its mirror image, and
+bias_bank has fifteen row pairs in the same pattern.
+
+```
+d   d    d    d    d    d
+d   in   pk   pk   in   d
+d   q    i    i    q    d
+d   fb   fb   fb   fb   d
+d   i    q    q    i    d
+d   pk   in   in   pk   d
+d   D    D    D    D    d
+```
+
+![bias tree family layout](doc/bias_layout.png)
+
+The drawing changes the capacitance of the gate lines, hence the start-up of the taps.
+The tree_startup bench ramps vdd and iref over 100 us, every tap sinking from a
+diode-connected pfet_01v8 pair like the core's local diode, and gives the time until
+every tap stays within 5 % of its final current, against the 2 ms of the channel's and
+the bank's start-up rows (CI run of commit COMMIT_FINAL, extracted against schematic).
+vbn carries 68.8 fF in bias_tree and 189.6 fF in bias_bank, about half of it coupling to
+the tap nodes where their metal2 tracks cross the gate poly, and iref 6.1 and 13.6 fF
+(`signoff extract`).
+
+| tree | tt, extracted / schematic | slow_cold | fast_hot |
+|---|---|---|---|
+| bias_tree | 0.078 / 0.076 ms | 0.097 / 0.096 ms | 0.055 / 0.053 ms |
+| bias_bank | 0.291 / 0.285 ms | 0.344 / 0.337 ms | 0.230 / 0.225 ms |
+
+signoff/bias_hold.toml plants one layout fault, tap_source_open, which leaves out the
+source strap of one unit of the third tap in layout/bias.tcl; lvs refuses both trees.
+
+### 4.4 Cell list
+
+Every leaf is drawn and listed below. Each script writes its GDS and LEF into
+build/layout (`make layout`), each LEF passes signoff's lef check, and the area is
+signoff's CELL.area_um2 from lvs (CI run of commit COMMIT_FINAL). The device count is
+what lvs matches (dummies dropped), with the devices drawn in brackets.
 
 | cell | script | devices | area | size | LEF |
 |---|---|---|---|---|---|
@@ -225,6 +308,11 @@ still schematics with estimated wire loads (signoff/pending).
 | mirror_div2 | layout/mirror.tcl | 72 (92) | 1727.6 um2 | 69.1 x 24.7 um | build/layout/mirror_div2.lef |
 | mirror_div4 | layout/mirror.tcl | 62 (86) | 1182.9 um2 | 40.0 x 29.3 um | build/layout/mirror_div4.lef |
 | mirror_div8 | layout/mirror.tcl | 102 (126) | 1612.8 um2 | 54.6 x 29.3 um | build/layout/mirror_div8.lef |
+| peak_hold | layout/peak_hold.tcl | 35 (35) | 6354.6 um2 | 85.0 x 74.7 um | build/layout/peak_hold.lef |
+| peak_hold_500 | layout/peak_hold.tcl | 41 (41) | 6354.6 um2 | 85.0 x 74.7 um | build/layout/peak_hold_500.lef |
+| peak_hold_2k | layout/peak_hold.tcl | 23 (23) | 6354.6 um2 | 85.0 x 74.7 um | build/layout/peak_hold_2k.lef |
+| bias_tree | layout/bias.tcl | 54 (90) | 2493.2 um2 | 56.1 x 44.0 um | build/layout/bias_tree.lef |
+| bias_bank | layout/bias.tcl | 144 (220) | 5063.7 um2 | 56.1 x 89.6 um | build/layout/bias_bank.lef |
 
 ## 5. Crossings
 
@@ -433,11 +521,11 @@ channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judge
 The first command runs the whole channel's tone bursts at tt and prints the envelope
 figures, and the second runs one bank bench at one corner. The third runs the
 measurement tests and the whole sign-off, as CI does. The next two write the GDS and LEF
-of the drawn cells and compile the model. The last six run outside CI: the crossings take about
+of the drawn cells and compile the model. The last seven run outside CI: the crossings take about
 half an hour on four cores for each view, the model records a few minutes, the plots,
 which install matplotlib in `build/venv`, about five minutes, and the ratio sweep, the
-pfet_01v8 kink and the leak stacks a few minutes each; each writes its record in
-doc/records.
+pfet_01v8 kink, the leak stacks and the share of bp in env a few minutes each; each
+writes its record in doc/records.
 
 ```
 make burst
@@ -451,6 +539,7 @@ make plots
 make ratio-sweep
 make kink
 make leak-stack
+make env-coupling
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, together with ngspice, xschem,
@@ -462,14 +551,14 @@ the Python packages in `build/venv` and then runs `make test`.
 | folder | content |
 |---|---|
 | xschem/   | leaf schematics, and the scripts that generate the regular ones |
-| spice/    | hand-written levels above the leaves, and estimated wire loads |
+| spice/    | hand-written levels above the leaves, and estimated routes between leaves |
 | layout/   | Magic scripts of the drawn cells, their shared drawing primitives, and the script of their pictures |
 | model/    | Verilog-A laws of the channel model and its netlist |
 | benches/  | ngspice testbenches, one for each row group, and the model bench's block decks in benches/model |
 | duiband/  | measurements run after the benches, the model fits and the model bench (Python) |
 | tests/    | measurement tests, with synthetic cases in tests/cases |
 | sweeps/   | design sweeps and the crossings, recorded in doc/records |
-| signoff/  | sign-off configurations of the channel, the drawn core, the drawn mirrors and the bank, locked limits and the pending list |
+| signoff/  | sign-off configurations of the channel, the bank and each drawn family (core, mirrors, bias trees and peak holds), locked limits and the pending list |
 | doc/      | datasheet, design review, design failures, records, plots and the layout pictures, with doc/plots.py |
 
 The symmetric diffuser follows the Krummenacher linearized OTA as described in
