@@ -70,10 +70,10 @@ classifier must store env at idle as its reference rather than compare env with 
 
 env also carries about 1.4 % of bp, which reaches it through the input capacitance of
 the peak OTA, so env flattens while bp rises and steepens while bp falls. Between the
-crests of the 1 kHz, 100 mV tone at fast_hot, env_1k's slope fits -6.48 mV/ms of leak plus
-1.39 % of bp_1k's slope, with a residual of 0.14 mV/ms rms against 9.11 mV/ms
+crests of the 1 kHz, 100 mV tone at fast_hot, env_1k's slope fits -6.54 mV/ms of leak plus
+1.39 % of bp_1k's slope, with a residual of 0.14 mV/ms rms against 9.16 mV/ms
 (doc/records/env_coupling.txt, ``make env-coupling``, bank_tone_1k on the extracted
-leaves at commit COMMIT_COUPLING). The ripple stays about one period's droop.
+leaves at commit 5ca8012). The ripple stays about one period's droop.
 
 env is the bare hold node, so its load must be capacitive. Every testbench loads it with
 1 pF. A further 1 pF lengthens the attack and the release by about 10 %, because the hold
