@@ -40,7 +40,9 @@ at tt).
 Unless a figure names another run, it comes from ``signoff run signoff/duiband.toml`` at
 commit 12173b5, with the drawn ota_core extracted by Magic in every OTA and the other
 leaves as xschem netlists with junction areas and estimated wire loads. That view is
-called extracted below. Commit 1065789 has the same circuit as 12173b5.
+called extracted below. Commit 1065789 has the same circuit as 12173b5. Since then every
+leaf has been drawn, and the tables of sections 4, 7 and 11 come from the CI run of
+commit 217e6c2, where the channel simulates every leaf from its extraction.
 
 2. Ports
 --------
@@ -57,7 +59,7 @@ vcm   input      0.28 V                            signal ground, gates only
 vin   input      vcm +- 0.1 V, +- 0.25 V overload  DC-coupled
 bp    output     vcm +- 0.12 V                     bandpass, unbuffered, 50 fF load at most, +-222 mV (down to 0.058 V) at the 250 mV overload
 lp    output     vcm +- 0.12 V                     lowpass, unbuffered, 50 fF load at most
-env   output     idle level plus the envelope      idle within +-36.8 mV of vcm at 3 sigma (section 7), load 1 pF and under 4 pA
+env   output     idle level plus the envelope      idle -42.7 to +34.5 mV from vcm at 3 sigma (section 7), load 1 pF and under 4 pA
 ====  =========  ================================  ===========================================================================================
 
 The bp swing at the 250 mV overload comes from a scratch copy of the burst testbench with
@@ -116,29 +118,29 @@ fast_hot   ff       1.98     70               low
 ------------------
 
 The table gives the rows of the specification at the three corners, from the sign-off run
-in CI at commit fae5efb on the extracted view (ota_core and the output mirrors drawn and
-extracted, the bias tree and peak hold as schematics). Other figures of this datasheet
-name their own runs, most of them at commit 12173b5, where the mirrors were simulated
-from their schematics; README section 3 gives the change that drawing the mirrors made. The minimum and maximum are taken over tt,
+in CI at commit 217e6c2 on the extracted view, with every leaf drawn and extracted. Other
+figures of this datasheet name their own runs, most of them at commit 12173b5, where the
+mirrors, the bias tree and the peak hold were simulated from their schematics; README
+section 3 gives the change that drawing them made. The minimum and maximum are taken over tt,
 slow_cold and fast_hot, and the offset rows give the 3-sigma ends of 50 fixed-seed
 mismatch samples.
 
 =============================  =================  ==============  =================  ======  ===========  ========
 parameter                      min                typ (tt)        max                unit    limit        bench
 =============================  =================  ==============  =================  ======  ===========  ========
-centre frequency f0            823.3 (slow_cold)  972.3           1136.5 (fast_hot)  Hz      750 to 1250  ac
-quality factor Q               2.044 (slow_cold)  2.060           2.072 (fast_hot)           1.6 to 2.4   ac
+centre frequency f0            823.2 (slow_cold)  972.2           1136.3 (fast_hot)  Hz      750 to 1250  ac
+quality factor Q               2.048 (slow_cold)  2.063           2.076 (fast_hot)           1.6 to 2.4   ac
 Gm deviation over +-150 mV     0.45 (fast_hot)    0.91            1.36 (slow_cold)   %       10 at most   gm
-HD3, 1 kHz, 100 mV peak        -88.1 (tt)         -88.1           -72.0 (fast_hot)   dBc     -34 at most  hd3
+HD3, 1 kHz, 100 mV peak        -87.2 (tt)         -87.2           -71.9 (fast_hot)   dBc     -34 at most  hd3
 supply current with iref       tt only            0.360           tt only            uA      1.0 at most  supply
 output noise, 300 Hz to 3 kHz  tt only            247.2           tt only            uV rms  500 at most  noise
-OTA offset, ota_div4, 3 sigma  -33.1 (slow_cold)  -32.1 to +33.5  +34.2 (fast_hot)   mV      +-50         offset
-OTA offset, ota_div2, 3 sigma  -31.4 (slow_cold)  -30.5 to +31.9  +32.6 (fast_hot)   mV      +-50         offset
-envelope rise, 1 kHz burst     72.4 (slow_cold)   94.6            94.6 (tt)          mV      50 at least  burst
+OTA offset, ota_div4, 3 sigma  -34.7 (slow_cold)  -33.7 to +36.1  +36.6 (slow_cold)  mV      +-50         offset
+OTA offset, ota_div2, 3 sigma  -32.2 (slow_cold)  -31.2 to +29.2  +29.7 (fast_hot)   mV      +-50         offset
+envelope rise, 1 kHz burst     72.6 (slow_cold)   94.6            94.6 (tt)          mV      50 at least  burst
 rejection at 250 Hz            12.9 (slow_cold)   16.8            17.5 (fast_hot)    dB      10 at least  burst
-rejection at 4 kHz             19.2 (fast_hot)    23.0            24.7 (slow_cold)   dB      10 at least  burst
+rejection at 4 kHz             19.2 (fast_hot)    22.8            24.0 (slow_cold)   dB      10 at least  burst
 ring-down after overload       2.99 (fast_hot)    3.57            3.79 (slow_cold)   ms      10 at most   ringdown
-bias start-up                  0.112 (fast_hot)   0.145           0.171 (slow_cold)  ms      2 at most    startup
+bias start-up                  0.115 (fast_hot)   0.148           0.177 (slow_cold)  ms      2 at most    startup
 =============================  =================  ==============  =================  ======  ===========  ========
 
 HD3 under about -60 dBc is not resolved by the kit's pfet_01v8 model, so the HD3 figures
@@ -150,7 +152,7 @@ device at V_GS = -1 V, tt, ``make kink`` at commit 94d1da5, doc/records/pfet_kin
 The kink gives Gm a cusp at zero (section 6.1), a term in v|v| whose third harmonic
 alone reaches about -64 dBc in an OTA driven with 100 mV.
 
-Both stretch rows are met. HD3 is at most -72.0 dBc against -40 dBc, and the supply
+Both stretch rows are met. HD3 is at most -71.9 dBc against -40 dBc, and the supply
 current is 0.360 uA against 0.6 uA. The specification sets supply current and noise at
 tt alone. Over the crossings of section 7 the supply current follows the PTAT reference,
 from 0.327 uA at 0 C to 0.412 uA at 70 C (supply bench, extracted, commit a29f02b).
@@ -368,21 +370,21 @@ It stays under 0.15 % over +-20 mV and does not reach the flatness row.
 -------------------------
 
 Every mismatch run uses fixed seeds. The table gives mean +- 3 sigma for the ac and
-offset benches and the worst sample for the headroom bench, from the sign-off run at
-commit 12173b5 on the extracted view. The headroom bench runs a full 1 kHz tone at
+offset benches and the worst sample for the headroom bench, from the sign-off run in CI
+at commit 217e6c2, with every leaf drawn and extracted. The headroom bench runs a full 1 kHz tone at
 slow_cold alone, where the legs and the output window have the least headroom.
 
 =========================  =======  ===============  ==============  ================  ====  =============
 figure                     samples  tt               slow_cold       fast_hot          unit  limit
 =========================  =======  ===============  ==============  ================  ====  =============
-f0                         30       912.1 to 1032.2  768.6 to 877.1  1073.0 to 1200.8  Hz    750 to 1250
-Q                          30       1.860 to 2.257   1.834 to 2.256  1.889 to 2.251          1.6 to 2.4
-idle env against vcm       30       -36.1 to +35.8   -36.8 to +36.5  -36.3 to +35.8    mV    +-50
-offset, ota_div4           50       -35.3 to +33.1   -36.0 to +33.3  -35.7 to +33.9    mV    +-50
-offset, ota_div2           50       -27.7 to +30.1   -28.6 to +30.3  -27.7 to +30.9    mV    +-50
-least leg V_SD, full tone  10       not run          162.3           not run           mV    100 at least
-lowest bp, full tone       10       not run          0.173           not run           V     0.12 at least
-lowest lp, full tone       10       not run          0.196           not run           V     0.12 at least
+f0                         30       919.7 to 1027.8  775.6 to 873.2  1081.0 to 1195.6  Hz    750 to 1250
+Q                          30       1.828 to 2.318   1.799 to 2.315  1.859 to 2.313          1.6 to 2.4
+idle env against vcm       30       -41.9 to +33.7   -42.7 to +34.5  -42.2 to +33.8    mV    +-50
+offset, ota_div4           50       -33.7 to +36.1   -34.7 to +36.6  -33.7 to +36.6    mV    +-50
+offset, ota_div2           50       -31.2 to +29.2   -32.2 to +29.4  -31.2 to +29.7    mV    +-50
+least leg V_SD, full tone  10       not run          165.8           not run           mV    100 at least
+lowest bp, full tone       10       not run          0.182           not run           V     0.12 at least
+lowest lp, full tone       10       not run          0.193           not run           V     0.12 at least
 =========================  =======  ===============  ==============  ================  ====  =============
 
 The idle env spread follows the offsets of OTA_I and of the peak OTA, and it is the
@@ -627,7 +629,7 @@ Every drawn cell is a short Magic script on the kit's device generators, with ev
 of the schematic as its own device, and writes its GDS and LEF into build/layout. The
 table lists the drawn cells with their area (CELL.area_um2 of lvs), their size from the
 LEF and the devices that lvs matches, with the devices drawn, dummies included, in
-brackets (CI run of commit COMMIT_FINAL). Area is reported and gates nothing. Every
+brackets (CI run of commit 217e6c2). Area is reported and gates nothing. Every
 leaf of the channel and of the bank is drawn, and both simulate every leaf from its
 extraction. The tops of the channel and the bank are not drawn yet.
 
@@ -691,9 +693,9 @@ section 4.3). The picture shows bias_tree and bias_bank.
 11. Verification
 ----------------
 
-Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran once on a fresh
-clone of commit fae5efb with an empty HOME, and every configuration was signed off
-(README, section 8).
+Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran on a fresh clone
+of commit 217e6c2 with an empty HOME, and every configuration was signed off (README,
+section 8).
 
 .. list-table::
    :header-rows: 1
@@ -704,18 +706,22 @@ clone of commit fae5efb with an empty HOME, and every configuration was signed o
      - checks
    * - signoff/duiband.toml
      - SIGNOFF PASS
-     - The lock, rebuilt, spec (33 of 33 items) and faults checks pass in 179 s.
+     - The lock, rebuilt, spec (33 of 33 items) and faults checks pass in 170 s.
    * - signoff/bank.toml
      - SIGNOFF PASS
-     - The lock, spec (44 of 44 items) and faults checks pass in 1022 s.
+     - The lock, spec (44 of 44 items) and faults checks pass in 754 s.
    * - signoff/ota_core.toml
      - SIGNOFF PASS
      - The lock, drc, lvs, pex, lef, spec (gm_flatness 0.45 to 1.36 %) and faults
-       checks pass in 14 s.
+       checks pass in 18 s.
    * - signoff/mirrors.toml
      - SIGNOFF PASS
      - The lock, drc, lvs, pex, lef, spec (the four mirror_phase rows) and faults checks
-       pass in 9 s.
+       pass in 8 s.
+   * - signoff/bias_hold.toml
+     - SIGNOFF PASS
+     - The lock, drc, lvs, pex, lef, spec (the two tree_startup rows and the eight
+       hold_droop rows) and faults checks pass in 27 s.
 
 The run at commit 12173b5, which many figures of this datasheet quote, met every row as
 well but ended in SIGNOFF FAIL, because its pending list still held the model's
@@ -723,7 +729,7 @@ agreement row after the row was met, and sign-off refuses a pending row under wh
 nothing fails.
 
 Each planted fault is a patch in ``tests/cases/faults`` that sign-off applies to a copy of
-the project, rebuilds and checks again. Each was caught in the CI run of commit fae5efb,
+the project, rebuilds and checks again. Each was caught in the CI run of commit 217e6c2,
 with the figures below; the first three were caught in the run at commit 12173b5 too.
 
 .. list-table::
@@ -747,7 +753,7 @@ with the figures below; the first three were caught in the run at commit 12173b5
        output legs, which changes ota_div1 and ota_div4 in the drawing and the schematic
        alike, so lvs still matches.
      - model_quality_factor (1.6 to 2.4)
-     - model Q 2.930 to 2.949 over the three corners
+     - model Q 2.929 to 2.949 over the three corners
    * - diffuser_well_on_s2
      - ota_core.toml
      - The well of the group 1 diffuser is tied to s2 instead of s1.
@@ -759,6 +765,12 @@ with the figures below; the first three were caught in the run at commit 12173b5
        their gates on d2.
      - lvs
      - every mirror wired differently
+   * - tap_source_open
+     - bias_hold.toml
+     - The bias script leaves out the source strap of one unit of the third tap, so that
+       unit's source is open in bias_tree and bias_bank.
+     - lvs
+     - both trees: one device and one net more in the layout than in the schematic
 
 In mirror_leg_order the model still follows the transistors (f0 within 0.52 to 0.57 %, Q
 within 2.7 to 3.6 %, run at commit 12173b5 with the mirrors' schematics; f0 within 0.56 %

@@ -426,7 +426,7 @@ script, with its LEF, signed off in a configuration of kind analog and put back 
 channel and the bank) was reviewed by reading the plan, the generators, the levels above
 and the sign-off configurations, with hand calculation. R33 adds a run of bank_ac at tt
 with and without its separate operating point. The mirror rows name the CI run of commit
-fae5efb, and R32 and the bias and hold rows of R34 the CI run of commit COMMIT_FINAL,
+fae5efb, and R32 and the bias and hold rows of R34 the CI run of commit 217e6c2,
 unless stated otherwise.
 
 .. list-table::
@@ -478,8 +478,12 @@ unless stated otherwise.
        tests and the bank 7889 CPU-s against 8060 before the mirrors were drawn; the
        whole CI 1242 s and 9211 CPU-s. signoff/mirrors.toml took 9 s. A second CI
        run (commit ef95c56) took 8717 CPU-s for set-up, tests and the same bank, and
-       10101 CPU-s (2.81 h) in all, so the bank's budget is listed in signoff/pending. README section 8 gives each configuration's wall and CPU
-       time. The drawn mirrors slow each bank run (doc/failures.rst, entry 22).
+       10101 CPU-s (2.81 h) in all, over the bank's budget. The drawn mirrors slow each
+       bank run (doc/failures.rst, entry 22), and every deck but the noise decks now
+       solves with KLU. With every leaf extracted, the CI run of commit 217e6c2 took
+       754 s and 5777 CPU-s for the bank, 5797 CPU-s for set-up, tests and the bank,
+       27 s for signoff/bias_hold.toml, and 993 s and 7138 CPU-s (1.98 h) in all. README
+       section 8 gives each configuration's wall and CPU time.
    * - R34
      - medium
      - A DC division row passes on any mirror that passes lvs, since lvs holds sizes
@@ -520,7 +524,7 @@ unless stated otherwise.
      - spice/ota_div1.spice to ota_div8.spice, spice/peak_detector*.spice and the wire
        files, read for this review; the ac, ota_char and bank rows on the extracted
        mirrors in the CI run of commit fae5efb, and every row of duiband and the bank on
-       every leaf extracted in the CI run of commit COMMIT_FINAL.
+       every leaf extracted in the CI run of commit 217e6c2.
 
 The review reported R31 to R35 and no others; it was not asked to confirm the rest of the
 plan. It checked that Magic's 30 um limit on a MIM side is only a parameter check that the

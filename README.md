@@ -9,10 +9,10 @@ whose sources are joined by two triode PMOS diffusers, with its output current d
 series-parallel NMOS unit mirrors.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets every
-row of the locked limits at every corner and over mismatch, with the OTA core and the
-output mirrors drawn and extracted in every OTA, and its Verilog-A model agrees with the
-transistors within 0.85 % in f0. The crossings (section 5) ran with the core drawn and
-the mirrors as schematics. Three channels an octave apart (500 Hz, 1 kHz and
+row of the locked limits at every corner and over mismatch with every leaf drawn and
+simulated from its extraction (the OTA core, the output mirrors, the bias tree and the
+peak hold), and its Verilog-A model agrees with the transistors within 0.83 % in f0.
+The crossings (section 5) ran with the core drawn and the other leaves as schematics. Three channels an octave apart (500 Hz, 1 kHz and
 2 kHz) share one input and one bias tree in the bank of section 7, which meets its own
 rows, the specification's limits carried to every channel, at the same three corners.
 The datasheet is doc/datasheet.rst, and section 8 gives the verdict of each
@@ -52,17 +52,17 @@ The top cell `duiband` (`spice/duiband.spice`) has the following ports.
 | vin  | input  | vcm +- 0.1 V, +- 0.25 V overload | DC-coupled |
 | bp   | output | vcm +- 0.12 V | bandpass, unbuffered, 50 fF load at most; +-222 mV, down to 0.058 V, at the 250 mV overload (datasheet, section 9) |
 | lp   | output | vcm +- 0.12 V | lowpass, unbuffered, 50 fF load at most |
-| env  | output | own idle level plus the envelope, 1 pF load in every testbench | idle level -36.1 to +35.8 mV from vcm (3 sigma, ac bench, 30 samples at tt, extracted core) |
+| env  | output | own idle level plus the envelope, 1 pF load in every testbench | idle level -41.9 to +33.7 mV from vcm (3 sigma, ac bench, 30 samples at tt, every leaf extracted) |
 
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
 
 ## 3. Results
 
-Every figure below comes from the CI run of commit fae5efb (section 8), `signoff run
-signoff/duiband.toml` with the drawn ota_core and the drawn output mirrors extracted by
-Magic in every OTA, and the bias tree and peak hold as xschem netlists with junction
-areas and estimated wire loads. Figures of the model bench compare the Verilog-A model
+Every figure below comes from the CI run of commit 217e6c2 (section 8), `signoff run
+signoff/duiband.toml` with every leaf (ota_core, the output mirrors, the bias tree and
+the peak hold) drawn and simulated from its Magic extraction, and the routes between
+leaves as estimates in spice/. Figures of the model bench compare the Verilog-A model
 with those transistors at the same corner. The corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C).
 
@@ -70,42 +70,52 @@ The rows of the specification are held as follows.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| centre frequency | 750 to 1250 Hz | 972.3 Hz | 823.3 Hz (slow_cold), 1136.5 Hz (fast_hot) | ac |
-| Q | 1.6 to 2.4 | 2.060 | 2.044 (slow_cold), 2.072 (fast_hot) | ac |
+| centre frequency | 750 to 1250 Hz | 972.2 Hz | 823.2 Hz (slow_cold), 1136.3 Hz (fast_hot) | ac |
+| Q | 1.6 to 2.4 | 2.063 | 2.048 (slow_cold), 2.076 (fast_hot) | ac |
 | Gm deviation over +-150 mV | 10 % | 0.91 % | 1.36 % (slow_cold) | gm |
-| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -88.1 dBc | -72.0 dBc (fast_hot) | hd3 |
+| HD3, 1 kHz, 100 mV peak | -34 dBc (stretch -40) | -87.2 dBc | -71.9 dBc (fast_hot) | hd3 |
 | supply current with iref | 1.0 uA (stretch 0.6) | 0.360 uA | tt only | supply |
 | output noise, 300 Hz to 3 kHz | 500 uV rms | 247 uV rms | tt only | noise |
-| OTA offset, divide by 4, 3 sigma | 50 mV | -32.1 to +33.5 mV | 50 samples at tt | offset |
-| envelope rise, 1 kHz burst | 50 mV | 94.6 mV | 72.4 mV (slow_cold) | burst |
+| OTA offset, divide by 4, 3 sigma | 50 mV | -33.7 to +36.1 mV | 50 samples at tt | offset |
+| envelope rise, 1 kHz burst | 50 mV | 94.6 mV | 72.6 mV (slow_cold) | burst |
 | rejection at 250 Hz | 10 dB | 16.8 dB | 12.9 dB (slow_cold) | burst |
-| rejection at 4 kHz | 10 dB | 23.0 dB | 19.2 dB (fast_hot) | burst |
+| rejection at 4 kHz | 10 dB | 22.8 dB | 19.2 dB (fast_hot) | burst |
 | ring-down after overload | 10 ms | 3.57 ms | 3.79 ms (slow_cold) | ringdown |
-| bias start-up | 2 ms | 0.145 ms | 0.171 ms (slow_cold) | startup |
-| model f0 against transistors | 5 % | 0.82 % | 0.85 % (fast_hot) | model |
+| bias start-up | 2 ms | 0.148 ms | 0.177 ms (slow_cold) | startup |
+| model f0 against transistors | 5 % | 0.81 % | 0.83 % (fast_hot) | model |
 
 The project adds the following rows of its own. The mismatch rows run at all three
 corners, with fixed seeds.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| envelope release after the 1 kHz burst | 30 ms | 17.9 ms | 17.9 ms (tt) | burst |
-| envelope ripple, last two periods of the 1 kHz burst | 10 mV | 4.80 mV | 5.89 mV (fast_hot) | burst |
-| envelope attack to within 10 % of the rise | 5 ms | 2.27 ms | 2.27 ms (tt) | burst |
-| model Q against transistors | 5 % | 1.88 % | 2.25 % (fast_hot) | model |
+| envelope release after the 1 kHz burst | 30 ms | 18.7 ms | 18.7 ms (tt) | burst |
+| envelope ripple, last two periods of the 1 kHz burst | 10 mV | 4.62 mV | 5.68 mV (fast_hot) | burst |
+| envelope attack to within 10 % of the rise | 5 ms | 2.28 ms | 2.28 ms (tt) | burst |
+| model Q against transistors | 5 % | 2.05 % | 2.42 % (fast_hot) | model |
 | model envelope rise against transistors, peak detector alone | 10 % | 0.28 % | 0.32 % (slow_cold) | model |
 | model's own f0 | 750 to 1250 Hz | 964.3 Hz | 817.1 Hz (slow_cold), 1126.9 Hz (fast_hot) | model |
 | model's own Q | 1.6 to 2.4 | 2.021 | 2.012 (slow_cold), 2.025 (fast_hot) | model |
-| peak-detector step overshoot | 10 % | below 0.0001 % | 0.0003 % (fast_hot) | peak_step |
-| peak-detector settling to 2 % | 1 ms | 0.37 ms | 0.44 ms (slow_cold) | peak_step |
-| Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.864 to 2.268 | 1.838 (slow_cold), 2.268 (tt) | ac |
-| f0, mean +- 3 sigma of 30 samples | 750 to 1250 Hz | 929 to 1018 Hz | 783.6 to 864.7 Hz (slow_cold), 1091.4 to 1184.1 Hz (fast_hot) | ac |
-| idle env against vcm, mean +- 3 sigma of 30 samples | +-50 mV | -35.7 to +29.9 mV | -36.6 to +30.6 mV (slow_cold) | ac |
+| peak-detector step overshoot | 10 % | 0.0016 % | 0.0027 % (fast_hot) | peak_step |
+| peak-detector settling to 2 % | 1 ms | 0.39 ms | 0.45 ms (slow_cold) | peak_step |
+| Q, mean +- 3 sigma of 30 samples | 1.6 to 2.4 | 1.828 to 2.318 | 1.799 (slow_cold), 2.318 (tt) | ac |
+| f0, mean +- 3 sigma of 30 samples | 750 to 1250 Hz | 920 to 1028 Hz | 775.6 to 873.2 Hz (slow_cold), 1081.0 to 1195.6 Hz (fast_hot) | ac |
+| idle env against vcm, mean +- 3 sigma of 30 samples | +-50 mV | -41.9 to +33.7 mV | -42.7 to +34.5 mV (slow_cold) | ac |
 | OTA phase at 1 kHz, divide by 2 and 4 | -1 deg | -0.45 and -0.45 deg | -0.47 and -0.47 deg (slow_cold) | ota_char |
-| least leg V_SD during a full tone | 100 mV | | 173 mV (slow_cold, 10 samples) | headroom |
-| lowest bp and lp during a full tone | 0.12 V | | 0.175 V and 0.163 V (slow_cold, 10 samples) | headroom |
-| OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -32.1 to +33.5 mV | +34.2 mV (fast_hot) | offset |
-| OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -30.5 to +31.9 mV | +32.6 mV (fast_hot) | offset |
+| least leg V_SD during a full tone | 100 mV | | 166 mV (slow_cold, 10 samples) | headroom |
+| lowest bp and lp during a full tone | 0.12 V | | 0.182 V and 0.193 V (slow_cold, 10 samples) | headroom |
+| OTA offset, divide by 4, both ends, 3 sigma | +-50 mV | -33.7 to +36.1 mV | +36.6 mV (slow_cold) | offset |
+| OTA offset, divide by 2, both ends, 3 sigma | +-50 mV | -31.2 to +29.2 mV | -32.2 mV (slow_cold) | offset |
+
+Against the CI run of commit fae5efb, where the bias tree and the peak hold were
+schematics, the drawn leaves and the longer rectifier (doc/failures.rst, entry 24) moved
+f0 and Q by less than 0.2 %, lengthened the release by 4 % (18.7 against 17.9 ms at tt)
+and shrank the ripple by 4 % (5.68 against 5.89 mV at fast_hot), because the extracted
+hold carries 4.4 % more capacitance (entry 23). The extracted bias tree and peak hold
+are new instances, 36 of them dummies in the tree, so every mismatch sample of the channel
+is drawn anew: the idle env spread went from -35.7 to +29.9 mV to -41.9 to +33.7 mV at
+tt, and the offsets' 3-sigma ends moved by up to 3 mV, about the sampling error of the
+mean of 50 samples.
 
 Against the run of commit 12173b5, which simulated the mirrors' schematics with their
 estimated wire loads, the drawn mirrors lowered f0 by 0.2 % and raised Q by 0.5 % at tt,
@@ -115,17 +125,18 @@ added 0.03 deg of lag to the OTA phase at 1 kHz, lowered the envelope rise by 1 
 2.96 to 2.27 ms. The extracted mirrors are new devices and draw new mismatch samples, so
 the 3-sigma ends moved by up to 17 Hz in f0 and 0.011 in Q, in both directions.
 
-The four planted faults are caught in the same CI run. The diffuser cut to one unit in the
+The five planted faults are caught in the same CI run. The diffuser cut to one unit in the
 drawn core (signoff/duiband.toml) gives a Gm deviation of 23.2 to 29.7 % over the three
 corners against the 10 % limit. The mirror generator and the mirror script with the
 series depth and top count of their output legs swapped (signoff/duiband.toml) raise the
 Q of both views together, so the model still agrees with the transistors, but the
-model's own Q is 2.930 to 2.949 against 2.4. A diffuser well tied to the wrong source
-fails lvs of signoff/ota_core.toml, and the mirrors' leg rows taken in the wrong path
-order fail lvs of signoff/mirrors.toml.
+model's own Q is 2.929 to 2.949 against 2.4. A diffuser well tied to the wrong source
+fails lvs of signoff/ota_core.toml, the mirrors' leg rows taken in the wrong path order
+fail lvs of signoff/mirrors.toml, and a tap unit's source strap left out of the bias
+trees fails lvs of signoff/bias_hold.toml.
 
 Two design targets are missed, although their rows are met. The divide-by-4 OTA offset is
-34 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
+36 mV at 3 sigma against a 25 mV target, because the mirror mismatch dominates it
 (doc/failures.rst, entry 5). The centre frequency moves by -15.3 % and +16.9 % over the
 corners against a 15 % target, because the kit's corners of cap_mim_m3_1 alone give -10
 and +12.5 % (entry 6). With no mismatch the offset is 0.92 mV (divide by 4) and 1.31 mV (divide by 2) at tt,
@@ -134,8 +145,8 @@ systematic offset of the first cut came from the mirrors and is gone (entry 8).
 
 The burst bench, the longest, takes 39 s at tt (`signoff sim`, one ngspice thread,
 extracted core, commit 12173b5).
-The sign-off run of signoff/duiband.toml, its planted faults included, took 179 s of wall
-time and 1267 CPU-s in the CI run of commit fae5efb (section 8) on eight cores, and CI
+The sign-off run of signoff/duiband.toml, its planted faults included, took 170 s of wall
+time and 1105 CPU-s in the CI run of commit 217e6c2 (section 8) on eight cores, and CI
 prints both on every run.
 
 ## 4. Drawn cells
@@ -232,8 +243,9 @@ is at most the 10 mV ripple row and at least (rise - 5 mV)/30, so that env retur
 within 5 mV of idle in the 30 periods of the release row, with the channel's least rise
 at slow_cold. The 1 kHz hold is judged on both trees, and every row again over 30
 mismatch samples at slow_cold and fast_hot (mean and 3 sigma). The table gives the
-droop of the CI run of commit COMMIT_FINAL, extracted against schematic (`signoff sim
-signoff/bias_hold.toml hold_droop --corner C --schematic`).
+droop of the CI run of commit 217e6c2, extracted, against the schematic (`signoff sim
+signoff/bias_hold.toml hold_droop --corner C --schematic` at commit 62980d8, the same
+circuit).
 
 | hold | period | limits | tt, extracted / schematic | slow_cold | fast_hot | 3 sigma over mismatch |
 |---|---|---|---|---|---|---|
@@ -281,7 +293,8 @@ The drawing changes the capacitance of the gate lines, hence the start-up of the
 The tree_startup bench ramps vdd and iref over 100 us, every tap sinking from a
 diode-connected pfet_01v8 pair like the core's local diode, and gives the time until
 every tap stays within 5 % of its final current, against the 2 ms of the channel's and
-the bank's start-up rows (CI run of commit COMMIT_FINAL, extracted against schematic).
+the bank's start-up rows (CI run of commit 217e6c2, extracted, against `signoff sim
+signoff/bias_hold.toml tree_startup --corner C --schematic` at commit 62980d8).
 vbn carries 68.8 fF in bias_tree and 189.6 fF in bias_bank, about half of it coupling to
 the tap nodes where their metal2 tracks cross the gate poly, and iref 6.1 and 13.6 fF
 (`signoff extract`).
@@ -298,7 +311,7 @@ source strap of one unit of the third tap in layout/bias.tcl; lvs refuses both t
 
 Every leaf is drawn and listed below. Each script writes its GDS and LEF into
 build/layout (`make layout`), each LEF passes signoff's lef check, and the area is
-signoff's CELL.area_um2 from lvs (CI run of commit COMMIT_FINAL). The device count is
+signoff's CELL.area_um2 from lvs (CI run of commit 217e6c2). The device count is
 what lvs matches (dummies dropped), with the devices drawn in brackets.
 
 | cell | script | devices | area | size | LEF |
@@ -395,7 +408,7 @@ of identical legs. The 1 kHz channel is duiband's biquad and peak detector uncha
 
 The new leaves are xschem/mirror_div8.sch (xschem/mirror_gen.py), xschem/bias_bank.sch
 (typed out by the script of bias_tree) and the peak holds of ch500 and ch2k
-(xschem/peak_hold_gen.py), each with its estimated wire loads in spice/. The ports are
+(xschem/peak_hold_gen.py), each drawn as section 4 describes. The ports are
 vdd, vss, iref, vcm, vin, then bp, lp and env of each channel, at the levels of section 2.
 
 The envelopes are constant-Q: each leak scales with its channel's f0, so ripple, attack
@@ -407,114 +420,111 @@ entry 19; doc/records/leak_stack.txt, `make leak-stack`).
 
 Every tap's cascode holds its drain current against the swing of the OTA it feeds, and
 the diode's gate line carries only DC, so the 250 mV overload of one channel does not
-reach the others: the mean tap current of every ch500 and ch2k OTA moves by 5.5e-5 %
+reach the others: the mean tap current of every ch500 and ch2k OTA moves by 5.6e-5 %
 at most during a 250 mV, 1 kHz tone, against the 1 % row (bank_overload at fast_hot,
-extracted core and mirrors, the run of the table below).
+every leaf extracted, the run of the table below).
 
 Every figure below comes from `signoff run signoff/bank.toml` in the CI run of commit
-fae5efb (section 8), which ended in SIGNOFF PASS with 44 of 44 rows met and its planted
-fault caught (ch2k's OTA_Q given ÷1, which bank_ac's Q row of ch2k finds at 1.022 to
-1.035). The drawn ota_core and the drawn output mirrors are extracted by Magic in every
-OTA of the bank; bias_bank and the peak holds are xschem netlists with junction areas and
-estimated wire loads. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
+217e6c2 (section 8), which ended in SIGNOFF PASS with 44 of 44 rows met and its planted
+fault caught (ch2k's OTA_Q given ÷1, which bank_ac's Q row of ch2k finds at 1.023 to
+1.036). Every leaf of the bank (ota_core, the four output mirrors, bias_bank and the three
+peak holds) is drawn and simulated from its Magic extraction, with the routes between
+leaves as estimates in spice/. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
 ÷8 OTA) at each corner. The tone benches drive a 100 mV-peak tone through 10 kOhm; each
 off-centre deck also runs the judged channel's own 20 ms centre tone, and a rejection
 is the ratio of the two envelope rises.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre_frequency_500 | 375 to 625 Hz | 487.4 | 412.8 | 569.7 |
-| centre_frequency_1k | 750 to 1250 Hz | 972.3 | 823.3 | 1136.5 |
-| centre_frequency_2k | 1500 to 2500 Hz | 1931.5 | 1637.6 | 2255.3 |
-| quality_factor_500 | 1.6 to 2.4 | 2.009 | 2.001 | 2.015 |
-| quality_factor_1k | 1.6 to 2.4 | 2.060 | 2.044 | 2.072 |
-| quality_factor_2k | 1.6 to 2.4 | 2.119 | 2.097 | 2.138 |
-| centre_frequency_500_mismatch | 375 to 625 Hz | 459.2 to 517.2 | 387.1 to 439.7 | 540.0 to 601.5 |
-| centre_frequency_1k_mismatch | 750 to 1250 Hz | 923.6 to 1032.1 | 779.1 to 877.1 | 1084.9 to 1200.5 |
-| centre_frequency_2k_mismatch | 1500 to 2500 Hz | 1821.6 to 2043.6 | 1537.0 to 1739.0 | 2140.9 to 2372.9 |
-| quality_factor_500_mismatch | 1.6 to 2.4 | 1.788 to 2.261 | 1.766 to 2.269 | 1.815 to 2.246 |
-| quality_factor_1k_mismatch | 1.6 to 2.4 | 1.820 to 2.332 | 1.789 to 2.332 | 1.855 to 2.322 |
-| quality_factor_2k_mismatch | 1.6 to 2.4 | 1.956 to 2.293 | 1.925 to 2.281 | 1.989 to 2.297 |
-| coverage_dip | at most 6 dB | 4.607 | 4.612 | 4.609 |
-| envelope_rise_500 | at least 50 mV | 96.55 | 75.08 | 88.14 |
-| envelope_ripple_500 | at most 10 mV | 4.416 | 3.212 | 5.600 |
-| envelope_attack_500 | at most 10 ms | 4.482 | 2.605 | 4.294 |
-| envelope_release_500 | at most 30 periods | 23.11 | 23.38 | 13.19 |
-| hd3_500 | at most -34 dBc | -88.36 | -78.28 | -75.02 |
-| rejection_500_low | at least 10 dB | 16.92 | 13.07 | 17.62 |
-| rejection_500_high | at least 10 dB | 20.23 | 20.62 | 17.22 |
-| envelope_rise_1k | at least 50 mV | 94.59 | 72.39 | 86.21 |
-| envelope_ripple_1k | at most 10 mV | 4.800 | 3.639 | 5.891 |
-| envelope_attack_1k | at most 5 ms | 2.274 | 1.358 | 2.168 |
-| envelope_release_1k | at most 30 periods | 17.95 | 16.89 | 11.17 |
-| hd3_1k | at most -34 dBc | -88.59 | -79.76 | -72.32 |
-| rejection_1k_low | at least 10 dB | 16.80 | 12.84 | 17.47 |
-| rejection_1k_high | at least 10 dB | 23.03 | 24.72 | 19.20 |
-| envelope_rise_2k | at least 50 mV | 91.88 | 68.44 | 84.08 |
-| envelope_ripple_2k | at most 10 mV | 4.245 | 3.137 | 4.930 |
-| envelope_attack_2k | at most 5 ms | 1.637 | 1.183 | 1.581 |
-| envelope_release_2k | at most 30 periods | 21.53 | 19.65 | 14.18 |
-| hd3_2k | at most -34 dBc | -81.21 | -76.91 | -68.11 |
-| rejection_2k_low | at least 10 dB | 16.80 | 12.69 | 17.40 |
-| rejection_2k_high | at least 10 dB | 30.76 | 36.71 | 23.62 |
-| ringdown_500 | at most 10 ms | 5.003 | 5.900 | 4.286 |
+| centre_frequency_500 | 375 to 625 Hz | 487.5 | 412.8 | 569.7 |
+| centre_frequency_1k | 750 to 1250 Hz | 972.2 | 823.2 | 1136.3 |
+| centre_frequency_2k | 1500 to 2500 Hz | 1930.6 | 1636.9 | 2254.2 |
+| quality_factor_500 | 1.6 to 2.4 | 2.011 | 2.004 | 2.017 |
+| quality_factor_1k | 1.6 to 2.4 | 2.063 | 2.048 | 2.076 |
+| quality_factor_2k | 1.6 to 2.4 | 2.120 | 2.100 | 2.140 |
+| centre_frequency_500_mismatch | 375 to 625 Hz | 456.8 to 515.5 | 385.0 to 438.2 | 537.1 to 599.8 |
+| centre_frequency_1k_mismatch | 750 to 1250 Hz | 926.1 to 1022.0 | 781.5 to 868.0 | 1087.6 to 1189.4 |
+| centre_frequency_2k_mismatch | 1500 to 2500 Hz | 1814.3 to 2028.3 | 1530.6 to 1725.2 | 2132.9 to 2355.5 |
+| quality_factor_500_mismatch | 1.6 to 2.4 | 1.762 to 2.239 | 1.739 to 2.246 | 1.789 to 2.225 |
+| quality_factor_1k_mismatch | 1.6 to 2.4 | 1.823 to 2.320 | 1.793 to 2.318 | 1.857 to 2.313 |
+| quality_factor_2k_mismatch | 1.6 to 2.4 | 1.905 to 2.316 | 1.871 to 2.307 | 1.942 to 2.317 |
+| coverage_dip | at most 6 dB | 4.605 | 4.609 | 4.606 |
+| envelope_rise_500 | at least 50 mV | 96.51 | 75.19 | 88.03 |
+| envelope_ripple_500 | at most 10 mV | 4.189 | 3.122 | 5.427 |
+| envelope_attack_500 | at most 10 ms | 4.485 | 2.611 | 4.295 |
+| envelope_release_500 | at most 30 periods | 24.01 | 24.27 | 13.48 |
+| hd3_500 | at most -34 dBc | -88.36 | -78.29 | -74.87 |
+| rejection_500_low | at least 10 dB | 16.91 | 13.09 | 17.60 |
+| rejection_500_high | at least 10 dB | 20.14 | 20.35 | 17.21 |
+| envelope_rise_1k | at least 50 mV | 94.60 | 72.55 | 86.10 |
+| envelope_ripple_1k | at most 10 mV | 4.618 | 3.527 | 5.675 |
+| envelope_attack_1k | at most 5 ms | 2.277 | 1.364 | 2.170 |
+| envelope_release_1k | at most 30 periods | 18.67 | 17.55 | 11.56 |
+| hd3_1k | at most -34 dBc | -88.09 | -79.64 | -72.09 |
+| rejection_1k_low | at least 10 dB | 16.80 | 12.87 | 17.47 |
+| rejection_1k_high | at least 10 dB | 22.81 | 24.00 | 19.18 |
+| envelope_rise_2k | at least 50 mV | 91.96 | 68.76 | 83.98 |
+| envelope_ripple_2k | at most 10 mV | 4.080 | 3.030 | 4.731 |
+| envelope_attack_2k | at most 5 ms | 1.639 | 1.186 | 1.582 |
+| envelope_release_2k | at most 30 periods | 22.43 | 20.48 | 14.73 |
+| hd3_2k | at most -34 dBc | -81.02 | -76.76 | -68.02 |
+| rejection_2k_low | at least 10 dB | 16.81 | 12.75 | 17.41 |
+| rejection_2k_high | at least 10 dB | 29.91 | 36.75 | 23.54 |
+| ringdown_500 | at most 10 ms | 5.004 | 5.901 | 4.286 |
 | ringdown_1k | at most 10 ms | 2.516 | 2.966 | 2.156 |
 | ringdown_2k | at most 10 ms | 1.271 | 1.496 | 1.091 |
-| bias_startup | at most 2 ms | 0.537 | 0.616 | 0.429 |
-| bias_coupling | at most 1 % | 2.6e-7 | 5.2e-7 | 5.5e-5 |
+| bias_startup | at most 2 ms | 0.551 | 0.634 | 0.436 |
+| bias_coupling | at most 1 % | 1.6e-6 | 2.9e-6 | 5.6e-5 |
 | supply_current | at most 1.2 uA | 1.090 | row at tt | row at tt |
-| output_noise_500 | at most 500 uV rms | 257.8 | row at tt | row at tt |
+| output_noise_500 | at most 500 uV rms | 257.9 | row at tt | row at tt |
 | output_noise_1k | at most 500 uV rms | 247.2 | row at tt | row at tt |
 | output_noise_2k | at most 500 uV rms | 276.6 | row at tt | row at tt |
-| ota_offset_div8 | -50 to 50 mV | -34.03 to 31.40 | -34.90 to 31.61 | -34.11 to 31.97 |
+| ota_offset_div8 | -50 to 50 mV | -35.78 to 34.95 | -36.72 to 35.03 | -35.85 to 35.87 |
 
-The least margins are ch1k's Q over mismatch (2.332 against 2.4 at tt and slow_cold),
-ch500's f0 at slow_cold over mismatch (387.1 Hz against 375 Hz) and the low-side
-rejections at slow_cold (12.7 to 13.1 dB against 10 dB). Against the run of commit
-28117cc, with the mirrors' schematics, ch2k's Q over mismatch fell from 2.316 to 2.293
-and ch1k's rose from 2.242 to 2.332: the extracted mirrors are new devices that draw new
-mismatch samples, while the nominal Q of every channel rose by 0.2 to 1 %. The bank's
-sign-off took 1022 s of wall time and 7869 CPU-s in CI (section 8), against the 15 minutes
-estimated in the architecture (section 9.4). Each of its 93 AC runs solves the operating
-point once, which takes about 1500 iterations of gmin stepping, and the seven tone decks
-take 90 to 350 s a corner with the extracted mirrors, against about 27 s for an AC run,
-all on 8 busy cores (doc/failures.rst, entry 22).
+The least margins are ch1k's and ch2k's Q over mismatch (2.320 at tt and 2.317 at
+fast_hot against 2.4), the low ends of f0 over mismatch at slow_cold (385.0 Hz against
+375 Hz for ch500 and 1530.6 Hz against 1500 Hz for ch2k) and the low-side rejections at
+slow_cold (12.8 to 13.1 dB against 10 dB). Against the CI run of commit fae5efb, where
+bias_bank and the peak holds were schematics, the nominal f0 and Q moved by less than
+0.2 %, the releases grew by about 4 % and the ripples fell by 4 to 5 %, because the
+extracted holds carry 4.4 % more capacitance (doc/failures.rst, entry 23), and the 3-sigma
+ends moved by up to 17 Hz in f0 and 0.05 in Q, because the extracted bias_bank draws new
+mismatch samples. The bank's sign-off took 754 s of wall time and 5777 CPU-s in CI
+(section 8), against the 15 minutes estimated in the architecture (section 9.4). Each of
+its 93 AC runs solves the operating point once, which takes about 1300 iterations of gmin
+stepping, and every deck but the noise deck solves with KLU (doc/failures.rst, entry 22).
 
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran on a fresh clone of commit ef95c56 beside a copy of `../shared`, with
+CI (`.ci/run`) ran on a fresh clone of commit 217e6c2 beside a copy of `../shared`, with
 an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited with 0
-after 1356 s of wall time and 10101 CPU-s (9729 s user, 372 s sys, 2.81 CPU-hours): the
-200 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
+after 993 s of wall time and 7138 CPU-s (6769 s user, 369 s sys, 1.98 CPU-hours): the
+203 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
 PASS. The wall and CPU time of each configuration are those that the Makefile prints
 (bash's `time` over `signoff run`).
 
 | configuration | rows and faults | wall time | CPU time |
 |---|---|---|---|
-| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 1129 s | 8700 s |
-| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 188 s | 1331 s |
-| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 8 s | 25 s |
-| signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core and mirror_div2, 2 of 2 rows, 1 planted fault caught | 16 s | 28 s |
+| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 754 s | 5777 s |
+| signoff/bias_hold.toml | DRC, LVS, extraction, LEF and 10 of 10 rows, 1 planted fault caught | 27 s | 180 s |
+| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 170 s | 1105 s |
+| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 8 s | 23 s |
+| signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core and mirror_div2, 2 of 2 rows, 1 planted fault caught | 18 s | 33 s |
 
-The CI run of commit fae5efb, with the same circuits and benches, gave the same figures,
-which sections 3, 4 and 7 quote, in 1242 s and 9211 CPU-s (bank 1022 s and 7869 CPU-s,
-duiband 179 s and 1267 CPU-s, mirrors 9 s and 27 CPU-s, ota_core 14 s and 28 CPU-s).
-Since then only the Makefile's Magic rule, the fault patch's line numbers, the documents
-and the ota_core configuration changed; the last now simulates the gm bench's mirror_div2
-from its extraction too, with the same gm figures.
-
-Set-up, tests and the bank's sign-off took 7889 CPU-s in the first run and 8717 CPU-s in
-the second, against 8060 CPU-s in a CI run of commit 30f8c59, before the mirrors were
-drawn and before bank_ac solved its operating point once. The same bank work thus varies
-by about 10 % from run to run on this machine, more than its margin to the old figure;
-signoff/pending lists it (doc/failures.rst, entry 22).
+Every leaf of the channel and of the bank is simulated from its extraction. Set-up,
+tests and the bank's sign-off took 5797 CPU-s, against 7889 and 8717 CPU-s in the two CI
+runs after the mirrors were drawn (commits fae5efb and ef95c56) and 8060 CPU-s before
+(commit 30f8c59), and duiband's sign-off 1105 CPU-s against 1267 and 1331. The saving
+comes from KLU, with which every deck but the two noise decks now solves, at the same
+figures (doc/failures.rst, entry 22). A CI run of commit 8f509e1, with the drawn leaves
+and the earlier rectifier, took 1106 s and 7285 CPU-s, the bank 849 s and 5817 CPU-s, on
+the same machine. At 1.98 CPU-hours, a 2-core machine would need about an hour.
 
 `signoff/pending` holds no row of a configuration. It holds the items of the project's
-own that are not built or not met: the drawn bias trees and peak holds with their
-configuration (architecture, section 10), the modes and the drawn tops (sections 11 and
-8), the bank's model netlist and its envelope record (section 9.5, later work), the
-channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judges
-(section 6), and the bank's CPU time above.
+own that are not built or not met: the modes and the drawn tops (architecture, sections
+11 and 8), the bank's model netlist and its envelope record (section 9.5, later work),
+and the channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judges
+(section 6).
 
 ## 9. Commands
 
