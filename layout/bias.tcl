@@ -72,15 +72,6 @@ proc tap_column {x y1 y2} {
     draw_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
-proc measure {cell layer} {
-    load $cell
-    box values -100um -100um 100um 100um
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
 # ---------------------------------------------------------------- unit cells
 # Units inside the array carry no gate contact. Their gates join through
 # poly bridges down each column, and a dummy at the end of a column takes

@@ -58,15 +58,6 @@ proc unit_cell {kind size contact} {
         w $w l $l nf 1 guard 0 topc $contact botc 0 viagate 0]
 }
 
-proc measure {cell layer} {
-    load $cell
-    box values -100um -100um 100um 100um
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
 foreach kind {nmos pmos} gate {nfet pfet} {
     set cell($kind,bottom) [unit_cell $kind $size($kind,bottom) 0]
     set cell($kind,top)    [unit_cell $kind $size($kind,top) 0]

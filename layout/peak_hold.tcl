@@ -64,15 +64,6 @@ proc draw_tap_column {x bottom top} {
     draw_rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
 }
 
-proc measure {cell layer} {
-    load $cell
-    box values -100um -100um 100um 100um
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
 # ---------------------------------------------------------------- unit cells
 # Only the lowest leak unit carries a gate contact. The gates of the column
 # join through poly bridges, so vbn has no metal along the stack.

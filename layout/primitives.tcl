@@ -54,6 +54,16 @@ proc place_unit {cell name orient x y} {
     identify $name
 }
 
+# bounding box in um of one layer of a generated unit
+proc measure {cell layer} {
+    load $cell
+    box values -100um -100um 100um 100um
+    select area $layer
+    set found [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $found
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
