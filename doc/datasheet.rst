@@ -694,8 +694,8 @@ section 4.3). The picture shows bias_tree and bias_bank.
 ----------------
 
 Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran on a fresh clone
-of commit 217e6c2 with an empty HOME, and every configuration was signed off (README,
-section 8).
+of commit 217e6c2 with an empty HOME, and every configuration was signed off, with the
+times below. A later CI run of commit 7825c5e gave the same figures (README, section 8).
 
 .. list-table::
    :header-rows: 1

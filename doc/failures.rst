@@ -408,7 +408,7 @@ before the mirrors were drawn. In the CI run of commit fae5efb, set-up, tests an
 bank's sign-off took 7889 CPU-s against 8060 before, and the bank's sign-off alone 7869
 CPU-s (README section 8). A second CI run of the same bank circuit and benches, at commit
 ef95c56, took 8717 CPU-s for the same work, so the budget of 8060 CPU-s is met in one run
-and missed by 8 % in the other, and signoff/pending lists it. A nodeset of every node from
+and missed by 8 % in the other, and signoff/pending listed it until the change below. A nodeset of every node from
 a finished operating point brought the operating point down to 5 iterations (6.3 s of
 analysis against 17.6 s) in a scratch run, but the bias nodes alone did not help, and a
 generated list of 728 flattened node names would break with any change of the netlist, so
