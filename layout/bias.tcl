@@ -56,22 +56,6 @@ if {$diode_units != 8 || $tap_units != 8} {
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# metal2 to metal3, centred on x y
-proc draw_via2 {x y} {
-    draw_rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    draw_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    draw_rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# A vertical tap strip between two tap rows, its contacts kept clear of theirs
-proc tap_column {x y1 y2} {
-    draw_rect psubstratepdiff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
-    draw_rect psubstratepcontact [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
-    draw_rect locali [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
-    draw_rect viali [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
-    draw_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
 # ---------------------------------------------------------------- unit cells
 # Units inside the array carry no gate contact. Their gates join through
 # poly bridges down each column, and a dummy at the end of a column takes
@@ -271,7 +255,7 @@ foreach key [array names track_x] {
 draw_tap p [expr {-$edge_x - $tap_half}] [expr {$edge_x + $tap_half}] -$tap_y
 draw_tap p [expr {-$edge_x - $tap_half}] [expr {$edge_x + $tap_half}] $tap_y
 foreach x [list -$edge_x [expr {-$inner_x - $tap_offset}] [expr {$inner_x + $tap_offset}] $edge_x] {
-    tap_column $x -$tap_y $tap_y
+    draw_tap_column $x -$tap_y $tap_y 0.5
 }
 port_label vss metal1 -$edge_x [expr {-$tap_y - $mcon_half}] $edge_x [expr {-$tap_y + $mcon_half}]
 

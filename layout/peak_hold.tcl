@@ -42,26 +42,12 @@ if {$units % 2} {
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# ---------------------------------------------------------------- upper vias
-proc draw_cut {contact lower upper half x y} {
-    draw_rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set pad [expr {$half + 0.06}]
-    foreach layer [list $lower $upper] {
-        draw_rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+# metal3 to metal4, centred on x y
+proc draw_via3 {x y} {
+    draw_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    foreach layer {metal3 metal4} {
+        draw_rect $layer [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     }
-}
-
-proc draw_via2 {x y} {draw_cut via2 metal2 metal3 0.14 $x $y}
-proc draw_via3 {x y} {draw_cut via3 metal3 metal4 0.16 $x $y}
-
-# vertical substrate tap with metal1, as draw_tap turned upright
-proc draw_tap_column {x bottom top} {
-    draw_rect psubstratepdiff [expr {$x - 0.205}] $bottom [expr {$x + 0.205}] $top
-    draw_rect psubstratepcontact [expr {$x - 0.085}] [expr {$bottom + 0.12}] \
-        [expr {$x + 0.085}] [expr {$top - 0.12}]
-    draw_rect locali [expr {$x - 0.165}] [expr {$bottom + 0.04}] [expr {$x + 0.165}] [expr {$top - 0.04}]
-    draw_rect viali [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
-    draw_rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
 }
 
 # ---------------------------------------------------------------- unit cells

@@ -21,6 +21,13 @@ proc draw_via {x y} {
     draw_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
+# metal2 to metal3, centred on x y
+proc draw_via2 {x y} {
+    draw_rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    draw_rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
 # local interconnect to metal1, a horizontal run of contacts
 proc draw_mcon {x1 x2 y} {
     draw_rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
@@ -45,6 +52,17 @@ proc draw_tap {kind left right y {metal 1}} {
     if {$metal} {
         draw_mcon [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] $y
     }
+}
+
+# An upright substrate tap strip with metal1, its contacts inset from the
+# ends, kept clear of the contacts of a tap row that it meets
+proc draw_tap_column {x bottom top {inset 0.12}} {
+    draw_rect psubstratepdiff [expr {$x - 0.205}] $bottom [expr {$x + 0.205}] $top
+    draw_rect psubstratepcontact [expr {$x - 0.085}] [expr {$bottom + $inset}] \
+        [expr {$x + 0.085}] [expr {$top - $inset}]
+    draw_rect locali [expr {$x - 0.165}] [expr {$bottom + 0.04}] [expr {$x + 0.165}] [expr {$top - 0.04}]
+    draw_rect viali [expr {$x - 0.085}] [expr {$bottom + $inset}] [expr {$x + 0.085}] [expr {$top - $inset}]
+    draw_rect metal1 [expr {$x - 0.115}] [expr {$bottom + 0.06}] [expr {$x + 0.115}] [expr {$top - 0.06}]
 }
 
 # ---------------------------------------------------------------- instances and labels
