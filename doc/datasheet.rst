@@ -672,9 +672,11 @@ In each peak hold the four hold units stand as one 2 x 2 block on a vss sheet, t
 stack as one column beside it on a single poly gate line (vbn), and the rectifier at the
 top corner, clear of the env bar. The extraction puts 451.6 fF of wiring on env, most of
 it inside the kit's MIM array (doc/failures.rst, entry 23), and 0.056 fF between rect and
-env. Each hold's droop in one period of its centre frequency, rect at vss and vbn from a
-drawn tree, is 3.09 to 7.38 mV over the corners and 3.01 to 7.64 mV at 3 sigma over
-mismatch, against at least 2.12 to 2.34 mV and at most 10 mV (README section 4.2). The
+env (``signoff extract``). Each hold's droop in one period of its centre frequency, rect
+at vss and vbn from a drawn tree, is 3.09 to 7.38 mV over tt, slow_cold and fast_hot and
+3.01 to 7.64 mV at 3 sigma over mismatch at slow_cold and fast_hot, against at least
+2.12 to 2.34 mV and at most 10 mV (hold_droop bench, extracted, CI run of commit
+217e6c2; README section 4.2). The
 picture shows peak_hold, _500 and _2k from left to right.
 
 .. image:: peak_hold_layout.png
@@ -683,9 +685,10 @@ picture shows peak_hold, _500 and _2k from left to right.
 In each bias tree the eight diode units stand at the centre of four active columns, each
 tap's eight units as two quads mirrored about them, the cascodes in a row of their own
 above, and dummy units around the array. vbn carries 68.8 fF (bias_tree) and 189.6 fF
-(bias_bank) of wiring. Every tap starts within 5 % of its final current 0.055 to 0.097 ms
-(bias_tree) and 0.230 to 0.344 ms (bias_bank) after a 100 us ramp, against 2 ms (README
-section 4.3). The picture shows bias_tree and bias_bank.
+(bias_bank) of wiring (``signoff extract``). Every tap starts within 5 % of its final
+current 0.055 to 0.097 ms (bias_tree) and 0.230 to 0.344 ms (bias_bank) after a 100 us
+ramp over tt, slow_cold and fast_hot, against 2 ms (tree_startup bench, extracted, CI run
+of commit 217e6c2; README section 4.3). The picture shows bias_tree and bias_bank.
 
 .. image:: bias_layout.png
    :width: 480px

@@ -462,7 +462,7 @@ unless stated otherwise.
      - The hold_droop bench takes vbn from a drawn tree under the 10 nA PTAT reference,
        as the channel does, so the leak is a ratio of the stack to the diode. The trees
        and the holds share signoff/bias_hold.toml.
-     - hold_droop rows at tt, slow_cold and fast_hot: 3.09 to 6.61 mV (500 Hz, 2 ms),
+     - hold_droop rows at tt, slow_cold and fast_hot, extracted: 3.09 to 6.61 mV (500 Hz, 2 ms),
        4.06 to 7.38 mV (1 kHz, 1 ms, on either tree) and 3.30 to 5.71 mV (2 kHz, 0.5 ms)
        against at least 2.34, 2.25 and 2.12 mV and at most 10 mV; over 30 mismatch
        samples at slow_cold and fast_hot, 3.01 to 7.64 mV at 3 sigma.
@@ -505,7 +505,7 @@ unless stated otherwise.
        after a 100 us ramp of vdd and iref, each tap into a core-like pfet_01v8 diode,
        against the 2 ms start-up rows, since the gate lines' capacitance sets it; and each
        hold's droop in one period with its extracted stack junctions (R32).
-     - tree_startup rows: 0.055 to 0.097 ms (bias_tree) and 0.230 to 0.344 ms
+     - tree_startup rows, extracted: 0.055 to 0.097 ms (bias_tree) and 0.230 to 0.344 ms
        (bias_bank) over the three corners, against 2 ms; the schematic gives 0.053 to
        0.096 and 0.225 to 0.337 ms. The hold rows of R32. The planted fault
        tap_source_open (one tap unit's source strap left out) is refused by lvs on both

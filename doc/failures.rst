@@ -429,8 +429,9 @@ wall time and 5817 CPU-s. .noise keeps the default solver, because KLU breaks it
 The model bench fits 10.34 pF on env at tt with the peak hold drawn, against 9.91 pF
 with its schematic (``signoff sim signoff/duiband.toml model --corner tt`` at commit
 2f6b1ac, and the CI run of commit fae5efb). The extraction of peak_hold holds 451.6 fF
-from env to vss as wiring, and the hold droop rows read about 4.4 % under the schematic
-(5.09 against 5.32 mV for the 1 kHz hold at tt).
+from env to vss as wiring, and the hold_droop bench reads about 4.4 % under the
+schematic (5.09 mV extracted against 5.32 mV with ``--schematic`` for the 1 kHz hold at
+tt).
 
 Cause: Magic extracts the metal4 strap over the bottom plate of each MIM unit as wiring,
 about 107 fF for each 35 um unit. A scratch extraction of the generator's 2 x 2 array
@@ -466,6 +467,8 @@ Fix: the rectifier is W=0.42, L=0.5. The 500 Hz hold's droop at fast_hot is 6.61
 7.02 mV at 3 sigma, the greatest sample 6.90 mV (``signoff sim signoff/bias_hold.toml
 hold_droop --corner fast_hot --samples 30``). The rectifier works in weak inversion at the
 same current, so its transconductance and the peak loop are unchanged, and rect gains
-about 1 fF of gate. The peak loop settles in 0.454 and 0.332 ms at slow_cold and
+about 1 fF of gate. In the drawing the gate contact no longer reaches the drain strap
+across the longer gate, so a local-interconnect bridge joins them (lvs found the gate
+open before it was added). The peak loop settles in 0.454 and 0.332 ms at slow_cold and
 fast_hot, and the burst bench at tt gives the same rise, ripple, release and attack to
 within 0.2 % (``signoff sim signoff/duiband.toml``, peak_step and burst).

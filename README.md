@@ -4,7 +4,7 @@ duiband is one channel of a nanowatt Gm-C filter bank in SKY130 (sky130A, `sky13
 A single-ended audio signal passes a second-order bandpass centred on 1 kHz with a Q of 2,
 and a peak detector turns the band into an envelope for a classifier that sleeps until the
 band carries energy. The whole channel draws 0.360 uA with its reference (supply bench,
-tt, extracted OTA core). Every transconductor is a symmetric-diffuser OTA: a PMOS pair
+tt, every leaf extracted, CI run of commit 217e6c2). Every transconductor is a symmetric-diffuser OTA: a PMOS pair
 whose sources are joined by two triode PMOS diffusers, with its output current divided by
 series-parallel NMOS unit mirrors.
 
@@ -258,7 +258,7 @@ The drawn holds droop about 4.4 % less than their schematics because the extract
 puts 451.6 fF of wiring on env, most of it inside the kit's MIM array, where Magic counts
 the metal4 strap over the bottom plate (doc/failures.rst, entry 23). The coupling from
 rect to env is 0.056 fF of wiring in the extraction and 0.158 fF with the rectifier's own
-overlap (hold_droop bench), about 0.016 mV of ripple for rect's 1 V swing. The rectifier
+overlap (hold_droop bench, extracted, tt), about 0.016 mV of ripple for rect's 1 V swing. The rectifier
 is W=0.42, L=0.5, because at L=0.15 its off current from env gave one of 30 mismatch
 samples of the 500 Hz hold 10.26 mV of droop at fast_hot (entry 24).
 
