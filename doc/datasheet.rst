@@ -698,7 +698,8 @@ of commit 217e6c2; README section 4.3). The picture shows bias_tree and bias_ban
 
 Only a ``signoff run`` that ends in SIGNOFF PASS is signed off. CI ran on a fresh clone
 of commit 217e6c2 with an empty HOME, and every configuration was signed off, with the
-times below. A later CI run of commit 7825c5e gave the same figures (README, section 8).
+times below. Later CI runs of commits 7825c5e and 5ff3559 gave the same figures, but for
+solver-level differences of bias_coupling (README, section 8).
 
 .. list-table::
    :header-rows: 1

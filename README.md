@@ -496,32 +496,36 @@ stepping, and every deck but the noise deck solves with KLU (doc/failures.rst, e
 
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran on a fresh clone of commit 7825c5e beside a copy of `../shared`, with
+CI (`.ci/run`) ran on a fresh clone of commit 5ff3559 beside a copy of `../shared`, with
 an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited with 0
-after 1044 s of wall time and 7515 CPU-s (7128 s user, 388 s sys, 2.09 CPU-hours): the
+after 1055 s of wall time and 7523 CPU-s (7137 s user, 387 s sys, 2.09 CPU-hours): the
 203 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
 PASS with every planted fault caught. The wall and CPU time of each configuration are
 those that the Makefile prints (bash's `time` over `signoff run`).
 
 | configuration | rows and faults | wall time | CPU time |
 |---|---|---|---|
-| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 773 s | 5888 s |
-| signoff/bias_hold.toml | DRC, LVS, extraction, LEF and 10 of 10 rows, 1 planted fault caught | 39 s | 272 s |
-| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 189 s | 1278 s |
-| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 8 s | 25 s |
-| signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core and mirror_div2, 2 of 2 rows, 1 planted fault caught | 15 s | 29 s |
+| signoff/bank.toml | 44 of 44 rows, 1 planted fault caught | 774 s | 5905 s |
+| signoff/bias_hold.toml | DRC, LVS, extraction, LEF and 10 of 10 rows, 1 planted fault caught | 32 s | 216 s |
+| signoff/duiband.toml | 33 of 33 rows, 2 planted faults caught | 196 s | 1296 s |
+| signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 10 s | 28 s |
+| signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core, mirror_div2 and bias_tree, 2 of 2 rows, 1 planted fault caught | 20 s | 52 s |
 
-The CI run of commit 217e6c2, with the same circuits, layouts and benches, gave the same
-figures, which sections 3, 4 and 7 quote, in 993 s and 7138 CPU-s (bank 754 s and 5777
-CPU-s, bias_hold 27 s and 180 CPU-s, duiband 170 s and 1105 CPU-s, mirrors 8 s and
-23 CPU-s, ota_core 18 s and 33 CPU-s). Since then the shared `measure` procedure moved
-into layout/primitives.tcl, with every GDS unchanged, the fault patches follow the
-scripts' line numbers, and the documents changed.
+The CI run of commit 217e6c2 gave the figures that sections 3, 4 and 7 quote, in 993 s
+and 7138 CPU-s (bank 754 s and 5777 CPU-s, bias_hold 27 s and 180 CPU-s, duiband 170 s
+and 1105 CPU-s, mirrors 8 s and 23 CPU-s, ota_core 18 s and 33 CPU-s), and a CI run of
+commit 7825c5e gave them again. Since then the shared measuring, tap-strip and via
+procedures moved into layout/primitives.tcl, which leaves the trees' GDS unchanged and
+shrinks the holds' metal2-metal3 via pads, and ota_core.toml simulates the gm bench's
+bias tree from its extraction. The run of commit 5ff3559 gave the same figures, with two
+exceptions at the level of solver noise: bias_coupling at tt and slow_cold is 1.9e-6 and
+3.1e-6 % against 1.6e-6 and 2.9e-6 % (limit 1 %).
 
 Every leaf of the channel and of the bank is simulated from its extraction. Set-up,
-tests and the bank's sign-off took 5911 and 5797 CPU-s in these two runs, against 7889
+tests and the bank's sign-off took 5931 CPU-s in the run of commit 5ff3559 and 5797 in
+that of 217e6c2, against 7889
 and 8717 CPU-s in the two CI runs after the mirrors were drawn (commits fae5efb and
-ef95c56) and 8060 CPU-s before (commit 30f8c59), and duiband's sign-off 1278 and
+ef95c56) and 8060 CPU-s before (commit 30f8c59), and duiband's sign-off 1296 and
 1105 CPU-s against 1267 and 1331. The saving comes from KLU, with which every deck but the
 two noise decks now solves, at the same figures (doc/failures.rst, entry 22). At about
 2.1 CPU-hours, a 2-core machine would need a little over an hour.
