@@ -526,7 +526,9 @@ tests and the bank's sign-off took 5931 CPU-s in the run of commit 5ff3559 and 5
 that of 217e6c2, against 7889
 and 8717 CPU-s in the two CI runs after the mirrors were drawn (commits fae5efb and
 ef95c56) and 8060 CPU-s before (commit 30f8c59), and duiband's sign-off 1296 and
-1105 CPU-s against 1267 and 1331. The saving comes from KLU, with which every deck but the
+1105 CPU-s against 1267 and 1331. The 1296 CPU-s of the last run are 2 % over the run of
+fae5efb and under that of ef95c56, within the spread of about 10 % that the same work
+shows from run to run on this machine. The saving comes from KLU, with which every deck but the
 two noise decks now solves, at the same figures (doc/failures.rst, entry 22). At about
 2.1 CPU-hours, a 2-core machine would need a little over an hour.
 
