@@ -5,24 +5,24 @@
 
 # ---------------------------------------------------------------- cells
 # Taps of each cell and the unit, as in xschem/bias_gen.py
-set otas            {in q fb i pk}
-set channels {
-    bias_tree {""}
-    bias_bank {_500 _1k _2k}
+set cells {
+    bias_tree {{""}            {in q fb i pk}}
+    bias_bank {{_500 _1k _2k}  {in q fb i pk cmp}}
 }
-set unit_w          2
-set unit_l          8
-set diode_units     8
-set tap_units       8
+set unit_w           2
+set unit_l           8
+set diode_units      8
+set tap_units        8
+set comparator_units 4
 
 set cell $env(CELL)
+lassign [dict get $cells $cell] channels names
 set taps {}
-foreach channel [dict get $channels $cell] {
-    foreach ota $otas {
-        lappend taps $ota$channel
+foreach channel $channels {
+    foreach name $names {
+        lappend taps $name$channel
     }
 }
-set tap_count [llength $taps]
 
 # ---------------------------------------------------------------- kit offsets
 # Terminal metal of the nfet generator, measured from the gate edges
@@ -49,9 +49,10 @@ set tab_margin      0.1
 set cascode_gap     0.35
 set contact_gap     0.9
 set bridge_half     0.25
+set jog_pitch       0.6
 
-if {$diode_units != 8 || $tap_units != 8} {
-    error "the four-column array holds the diode units and every tap as two quads each"
+if {$diode_units != 8 || $tap_units != 8 || $comparator_units != 4} {
+    error "the four-column array holds the diode units and every tap as quads"
 }
 
 source [file join [file dirname [info script]] primitives.tcl]
@@ -102,29 +103,55 @@ proc contact_span {x side} {
 }
 
 # ---------------------------------------------------------------- rows
-# Row pair 0 holds the diode units. Of N taps counted from 0, row pair k
-# holds tap k - 1 in the inner columns and tap N - k in the outer ones, so
-# that every tap has one quad near the centre and one far from it.
+# Row pair 0 holds the diode units. Every other row pair holds a quad in the
+# inner columns and one in the outer ones. An OTA tap owns two quads, and
+# the comparator taps share theirs in pairs. Of N quad pairs counted from 0,
+# row pair k holds the inner quad of pair k - 1 and the outer quad of pair
+# N - k, so that an OTA tap has one quad near the centre and one far from it.
+set ota_taps {}
+set comparator_taps {}
+foreach tap $taps {
+    if {[string match cmp* $tap]} {
+        lappend comparator_taps $tap
+    } else {
+        lappend ota_taps $tap
+    }
+}
+set pairs [lmap tap $ota_taps {list $tap $tap}]
+
+# An odd comparator quad is matched by four filler units at the far end of
+# the inner columns. Their gates stay on the column's vbn line, because a
+# break in the poly needs more than the row gap, so the schematic carries
+# them too.
+set shared $comparator_taps
+if {[llength $shared] % 2} {
+    set shared [linsert $shared end-1 filler]
+}
+foreach {inner outer} $shared {
+    lappend pairs [list $inner $outer]
+}
+set pair_count [llength $pairs]
+
 set pitch [expr {$unit_w + $stack_gap}]
-set top_row [expr {$centre_gap / 2 + $half_w + $tap_count * $pitch}]
+set top_row [expr {$centre_gap / 2 + $half_w + $pair_count * $pitch}]
 set end_y [expr {$top_row + $unit_w + $dummy_gap}]
 set tap_y [expr {$end_y + $poly_top + $tap_space + $tap_half}]
 
 set rows [list [list end -1]]
-for {set k $tap_count} {$k >= 0} {incr k -1} {
+for {set k $pair_count} {$k >= 0} {incr k -1} {
     lappend rows [list $k -1]
 }
-for {set k 0} {$k <= $tap_count} {incr k} {
+for {set k 0} {$k <= $pair_count} {incr k} {
     lappend rows [list $k 1]
 }
 lappend rows [list end 1]
 
 # ---------------------------------------------------------------- cascode slots
 # The cascode diode sits near the middle of its row, so that the vbn trunk
-# runs straight up from the centre of the array. The row is kept narrower
-# than the active columns, because a trunk over a dummy column couples to
-# vss along the whole height of the array.
-set slots [linsert $taps [expr {$tap_count / 2}] diode]
+# runs straight up from the centre of the array. The row of OTA cascodes is
+# kept narrower than the active columns, because a trunk over a dummy column
+# couples to vss along the whole height of the array.
+set slots [linsert $ota_taps [expr {[llength $ota_taps] / 2}] diode]
 set x 0
 set previous {}
 foreach slot $slots {
@@ -136,6 +163,20 @@ foreach slot $slots {
 }
 foreach slot $slots {
     set trunk_x($slot) [expr {$trunk_x($slot) - $x / 2}]
+    set cascode_x($slot) $trunk_x($slot)
+}
+
+# The comparators' cascodes stand beyond the right end of the row. Each of
+# their trunks climbs between two trunks of the last cascodes and steps out
+# to its own in metal2 over the top dummy row.
+set step [expr {$unit_w + $cascode_gap}]
+set last $trunk_x([lindex $slots end])
+set index 0
+foreach tap $comparator_taps {
+    set cascode_x($tap) [expr {$last + ($index + 1) * $step}]
+    set trunk_x($tap) [expr {$last - ($index + 0.5) * $step}]
+    set jog_y($tap) [expr {$end_y + ($index - 1) * $jog_pitch}]
+    incr index
 }
 
 # ---------------------------------------------------------------- array
@@ -152,10 +193,22 @@ foreach column $columns {
         } else {
             set y [expr {$sign * ($centre_gap / 2 + $half_w + $k * $pitch)}]
         }
+        set end_row [expr {$k eq "end"}]
+        if {$end_row || $role eq "dummy"} {
+            set group dummy
+        } elseif {$k == 0} {
+            set group diode
+        } elseif {$role eq "inner"} {
+            set group [lindex $pairs [expr {$k - 1}] 0]
+        } else {
+            set group [lindex $pairs [expr {$pair_count - $k}] 1]
+        }
+        if {![info exists used($group)]} {
+            set used($group) 0
+        }
 
         # gates joined along the column, dummy gates apart from the active
         # ones, and only a tab under the contact across the centre gap
-        set end_row [expr {$k eq "end"}]
         if {$previous ne {} && ($role eq "dummy" || !$end_row)} {
             set left [expr {$x - $half_l}]
             set right [expr {$x + $half_l}]
@@ -168,12 +221,12 @@ foreach column $columns {
         }
         set previous [expr {$end_row && $role ne "dummy" ? "" : $y + $half_w}]
 
-        # dummy, every terminal on the tap column beside it
-        if {$end_row || $role eq "dummy"} {
+        # dummy or filler, drain and source on the tap column beside it
+        if {$group in {dummy filler}} {
             set low [expr {$y - $half_w}]
             set high [expr {$y + $half_w}]
             if {!$end_row} {
-                place_unit $unit dummy_$used(dummy) 0 $x $y
+                place_unit $unit ${group}_$used($group) 0 $x $y
             } elseif {$sign > 0} {
                 place_unit $end_unit dummy_$used(dummy) 0 $x [expr {$y - $shift}]
                 set high [expr {$y + $pad_top}]
@@ -181,22 +234,12 @@ foreach column $columns {
                 place_unit $end_unit dummy_$used(dummy) v $x [expr {$y + $shift}]
                 set low [expr {$y - $pad_top}]
             }
-            incr used(dummy)
+            incr used($group)
             draw_rect metal1 [expr {$x + $source * $tap_offset}] $low \
                 [expr {$x + $side * ($half_l + $sd_out)}] $high
             continue
         }
 
-        if {$k == 0} {
-            set group diode
-        } elseif {$role eq "inner"} {
-            set group [lindex $taps [expr {$k - 1}]]
-        } else {
-            set group [lindex $taps [expr {$tap_count - $k}]]
-        }
-        if {![info exists used($group)]} {
-            set used($group) 0
-        }
         place_unit $unit ${group}_$used($group) 0 $x $y
         incr used($group)
 
@@ -268,12 +311,12 @@ set source_y [expr {$cascode_y - $strip_mid}]
 set drain_low [expr {$cascode_y + $half_l + $sd_in}]
 set drain_high [expr {$cascode_y + $half_l + $sd_out}]
 set previous {}
-foreach slot $slots {
-    set x $trunk_x($slot)
+foreach slot [concat $slots $comparator_taps] {
+    set x $cascode_x($slot)
     place_unit $unit cascode_$slot 90 $x $cascode_y
     if {$previous ne {}} {
         set reach [expr {$previous eq "diode" ? $bridge_half : $half_l}]
-        draw_rect poly [expr {$trunk_x($previous) + $half_w}] [expr {$cascode_y - $reach}] \
+        draw_rect poly [expr {$cascode_x($previous) + $half_w}] [expr {$cascode_y - $reach}] \
             [expr {$x - $half_w}] [expr {$cascode_y + $reach}]
     }
     set previous $slot
@@ -286,6 +329,18 @@ foreach slot $slots {
         set bottom [tcl::mathfunc::min {*}$lanes($slot)]
         draw_rect metal1 [expr {$x - $half_w}] $drain_low [expr {$x + $half_w}] $drain_high
         port_label itap_$slot metal1 [expr {$x - $half_w}] $drain_low [expr {$x + $half_w}] $drain_high
+    }
+
+    # step out from the array's trunk to the cascode
+    if {$x != $trunk_x($slot)} {
+        set jog $jog_y($slot)
+        draw_rect metal3 [expr {$trunk_x($slot) - $trunk_width / 2}] [expr {$bottom - 0.17}] \
+            [expr {$trunk_x($slot) + $trunk_width / 2}] [expr {$jog + 0.17}]
+        draw_via2 $trunk_x($slot) $jog
+        draw_rect metal2 [expr {$trunk_x($slot) - 0.2}] [expr {$jog - $track_width / 2}] \
+            [expr {$x + 0.2}] [expr {$jog + $track_width / 2}]
+        draw_via2 $x $jog
+        set bottom $jog
     }
     draw_rect metal3 [expr {$x - $trunk_width / 2}] [expr {$bottom - 0.17}] \
         [expr {$x + $trunk_width / 2}] [expr {$source_y + 0.17}]
