@@ -6,7 +6,7 @@
 .include sources.spice
 .include ../spice/wire_bias_bank.spice
 
-xbias    iref vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn   bias_bank
+xbias    iref vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn   bias_bank
 xwbias   vss iref vbn                                                              wire_bias_bank
 
 * ---------------------------------------------------------------- holds

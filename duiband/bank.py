@@ -22,7 +22,7 @@ COVERAGE_START = 500.0
 COVERAGE_STOP = 2000.0
 RAMP_END = 100e-6
 STARTUP_RECORD = 6e-3
-TAPS = [f"i(vtap_{ota}_{channel})" for channel in CHANNELS for ota in ("in", "q", "fb", "i", "pk")]
+TAPS = [f"i(vtap_{ota}_{channel})" for channel in CHANNELS for ota in ("in", "q", "fb", "i", "pk", "cmp")]
 
 
 # ---------------------------------------------------------------- coverage

@@ -56,7 +56,7 @@ def deck(corner):
              f"vdd vdd 0 {corner['vdd']}",
              "vss vss 0 0",
              "biref vdd iref i = 10n * (temper + 273.15) / 300.15",
-             "xbias iref vss " + "vdd " * 15 + "vbn bias_bank",
+             "xbias iref vss " + "vdd " * 18 + "vbn bias_bank",
              f"venv env 0 {ENV}"]
     for width, units, name in names():
         lines += stack(width, units)

@@ -256,11 +256,13 @@ def bank_startup_cases():
     time = np.linspace(0, 6e-3, 601)
     late = np.clip(time - 100e-6, 0, None)
     columns = {"time": time}
-    # every tap settles as 10 nA (1 - e^(-t'/tau)), the slowest is OTA_Q of ch2k
+    # every OTA tap settles as 10 nA (1 - e^(-t'/tau)) and every comparator
+    # tap as 5 nA, the slowest is OTA_Q of ch2k
     for number, channel in enumerate(BANK):
-        for ota in ("in", "q", "fb", "i", "pk"):
+        for ota in ("in", "q", "fb", "i", "pk", "cmp"):
             tau = 0.4e-3 if (channel, ota) == ("2k", "q") else 0.1e-3 + 0.02e-3 * number
-            columns[f"i(vtap_{ota}_{channel})"] = 10e-9 * (1 - np.exp(-late / tau))
+            full = 5e-9 if ota == "cmp" else 10e-9
+            columns[f"i(vtap_{ota}_{channel})"] = full * (1 - np.exp(-late / tau))
     write("bank_startup_1p2ms", "bank_startup.txt", columns)
 
     cut = time <= 3e-3
@@ -277,9 +279,10 @@ def tree_startup_cases():
     for ota, tau in (("in", 0.05e-3), ("q", 0.06e-3), ("fb", 0.0667e-3), ("i", 0.05e-3), ("pk", 0.04e-3)):
         columns[f"i(vtap_{ota})"] = 10e-9 * (1 - np.exp(-late / tau))
     for channel in BANK:
-        for ota in ("in", "q", "fb", "i", "pk"):
+        for ota in ("in", "q", "fb", "i", "pk", "cmp"):
             tau = 0.25e-3 if (channel, ota) == ("1k", "fb") else 0.1e-3
-            columns[f"i(vtap_{ota}_{channel})"] = 10e-9 * (1 - np.exp(-late / tau))
+            full = 5e-9 if ota == "cmp" else 10e-9
+            columns[f"i(vtap_{ota}_{channel})"] = full * (1 - np.exp(-late / tau))
     write("tree_startup_known", "tree_startup.txt", columns)
 
     cut = time <= 2e-3

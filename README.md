@@ -12,7 +12,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. The channel meets 
 row of the locked limits at every corner and over mismatch with every leaf drawn and
 simulated from its extraction (the OTA core, the output mirrors, the bias tree and the
 peak hold), and its Verilog-A model agrees with the transistors within 0.83 % in f0.
-The crossings (section 5) ran with the core drawn and the other leaves as schematics. Three channels an octave apart (500 Hz, 1 kHz and
+The crossings (section 5) ran with every leaf drawn. Three channels an octave apart (500 Hz, 1 kHz and
 2 kHz) share one input and one bias tree in the bank of section 7, which meets its own
 rows, the specification's limits carried to every channel, at the same three corners.
 The datasheet is doc/datasheet.rst, and section 8 gives the verdict of each
@@ -331,16 +331,27 @@ what lvs matches (dummies dropped), with the devices drawn in brackets.
 
 `make crossings` (outside CI) runs gm, ota_char, ac with 30 mismatch samples, headroom
 with 10, startup and supply at ten crossings of process, supply, temperature and R and C
-that the CI corners do not cover. Its records, doc/records/crossings.txt (extracted core)
-and doc/records/crossings_schematic.txt (schematic), name the commit they ran on (a29f02b
-for the extracted core and a3f23ea for the schematic, with the same circuit) and every
-figure against its limit. No row is missed. On the extracted core the 3-sigma ends of f0
-(ac bench, 30 samples) reach 1219.6 Hz at ff_1v98_0c and 769.9 Hz at ss_1v98_0c, and
-1200.8 Hz at fast_hot and 768.6 Hz at slow_cold in sign-off. C1 and C2 were scaled
-together from 24.5 to 24.54 um units, by a ratio calculated from the first runs on the
-extracted core (ac bench, 30 samples: 1223.4 Hz at ff_1v98_0c in the crossings record of
-commit 8654ca9, and 771.0 Hz at slow_cold in sign-off). The change lowered f0 by 0.3 %
-and gave both ends the same margin to the limits.
+that the CI corners do not cover, then the model bench and a 250 mV overload tone. The
+records are doc/records/crossings.txt (every drawn leaf of the channel simulated from its
+extraction: bias_tree, ota_core, the mirrors and peak_hold), doc/records/crossings_schematic.txt
+(every leaf as a schematic) and doc/records/model_crossings.txt. All three ran on the
+circuit of commit 12f3195, the extracted view first. The schematic and model records say
+"tree with uncommitted changes" because the first record had already been written into
+the tree; the circuit is the same.
+
+Every row of the channel is met at every crossing in both views. On the extracted leaves
+the 3-sigma ends of f0 (ac bench, 30 samples) reach 1213.4 Hz at ff_1v98_0c and 777.1 Hz
+at ss_1v98_0c, and those of Q reach 2.375 at ff_1v98_0c, 1 % from the 2.4 limit (2.295
+there on the schematic). The idle level of env spreads from -44.8 to +36.4 mV about vcm
+at ss_1v62_70c (3 sigma), against -37.1 to +36.4 mV on the schematic. The model agrees
+with the transistors within 0.65 to 0.93 % in f0 and 1.7 to 2.6 % in Q at every crossing.
+The record's one miss is the model's envelope ripple on the 250 mV tone at sf_1v62_0c,
+3.44 mV against 6.17 mV on transistors (-44.1 %), which stays on signoff/pending as
+model_overload_ripple; `make crossings` exits with 1 on it.
+
+C1 and C2 were scaled together from 24.5 to 24.54 um units earlier, by a ratio calculated
+from the first runs on the extracted core, which lowered f0 by 0.3 % and gave both ends of
+f0 the same margin to the limits.
 
 ## 6. Channel model
 
