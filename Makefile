@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SHELL     := /bin/bash
 
 LEAVES    := bias_tree bias_bank ota_core mirror_div1 mirror_div2 mirror_div4 mirror_div8 \
-             peak_hold peak_hold_500 peak_hold_2k
+             peak_hold peak_hold_500 peak_hold_2k chan_gate env_cmp
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,7 +37,8 @@ build/xschem/%.spice: xschem/%.sch
 # Typed out again into build/gen, where sign-off compares them with the
 # committed copies.
 # ota_core_gen.py writes one file, the others every cell of their family.
-generated: build/gen/ota_core.sch build/gen/peak_hold.sch build/gen/mirror_div4.sch build/gen/bias_tree.sch
+generated: build/gen/ota_core.sch build/gen/peak_hold.sch build/gen/mirror_div4.sch build/gen/bias_tree.sch \
+           build/gen/chan_gate.sch build/gen/env_cmp.sch
 
 build/gen/ota_core.sch: xschem/ota_core_gen.py xschem/sheet.py
 	@mkdir -p build/gen
@@ -54,6 +55,14 @@ build/gen/mirror_div4.sch: xschem/mirror_gen.py xschem/sheet.py
 build/gen/bias_tree.sch: xschem/bias_gen.py xschem/sheet.py
 	@mkdir -p build/gen
 	$(PYTHON) $< build/gen
+
+build/gen/chan_gate.sch: xschem/chan_gate_gen.py xschem/sheet.py
+	@mkdir -p build/gen
+	$(PYTHON) $< $@
+
+build/gen/env_cmp.sch: xschem/env_cmp_gen.py xschem/sheet.py
+	@mkdir -p build/gen
+	$(PYTHON) $< $@
 
 # ---------------------------------------------------------------- layout
 # Magic runs in build/layout, so its own output stays out of the tree. It
@@ -196,8 +205,9 @@ signoff: netlists generated layout model
 	  time signoff run $$config || exit 1; \
 	done
 
-# whole channel, tone bursts at the typical corner
-burst: netlists
+# whole channel, tone bursts at the typical corner; every leaf is drawn, so
+# the layouts are built too
+burst: netlists layout
 	signoff sim signoff/duiband.toml burst --corner tt
 
 clean:

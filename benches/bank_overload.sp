@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include bank_taps.spice
+.include bank_inputs.spice
 .include sources.spice
 
 * 20 periods of 250 mV peak from 1 ms

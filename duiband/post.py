@@ -15,6 +15,7 @@ from duiband.bank import TAPS as BANK_TAPS
 from duiband.bank import post_bank_ac, post_bank_noise, post_bank_startup
 from duiband.gm import gm_flatness
 from duiband.hd3 import harmonic_dbc
+from duiband.modes import BENCHES as MODE_BENCHES
 from duiband.noise import CONTRIBUTORS, integrated_noise
 from duiband.settle import (attack_time, envelope_response, envelope_ripple, level,
                             rejection_db, settle_time, startup_time, step_overshoot)
@@ -179,6 +180,7 @@ BENCHES = {
     "bank_startup": post_bank_startup,
     "bank_noise": post_bank_noise,
     **BANK_BENCHES,
+    **MODE_BENCHES,
 }
 
 

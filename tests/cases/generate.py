@@ -376,6 +376,107 @@ def bank_overload_cases():
     write("bank_overload_truncated", "overload.txt", {name: values[cut] for name, values in columns.items()})
 
 
+# ---------------------------------------------------------------- modes
+MODE_IDLE = {"500": -0.012, "1k": 0.007, "2k": 0.030}
+MODE_TRIPS = {"500": (-0.070, 0.066), "1k": (-0.055, 0.080), "2k": (-0.090, 0.041)}
+MODE_DELAY = 40e-6
+
+
+def trim_ramp(time):
+    """The common ramp of the modes_trim deck, in volts against idle."""
+    points = [(0, 0), (0.2e-3, 0), (1.0e-3, -0.16), (2.7e-3, 0.01), (4.4e-3, -0.16),
+              (7.6e-3, 0.16), (9.3e-3, -0.01)]
+    return np.interp(time, *zip(*points))
+
+
+def modes_trim_cases():
+    time = np.arange(0, 9.3e-3 + 1e-9, 5e-6)
+    ramp = trim_ramp(time)
+    late = trim_ramp(time - MODE_DELAY)
+    columns = {"time": time}
+    outputs = {}
+    for channel, idle in MODE_IDLE.items():
+        low, high = MODE_TRIPS[channel]
+        hold = np.full_like(time, VCM + idle)
+        columns[f"v(env_{channel})"] = hold + ramp
+        columns[f"v(hold_{channel})"] = hold
+        # a steep comparator that follows the ramp after a fixed decision time
+        trip = np.where(time < 4.4e-3, low, high)
+        outputs[channel] = 1.8 / (1 + np.exp(np.clip(-(late - trip) / 1e-4, -60, 60)))
+    for channel in MODE_IDLE:
+        columns[f"v(cmp_{channel})"] = outputs[channel]
+    columns["v(vcm)"] = np.full_like(time, VCM)
+    columns["v(vdd)"] = np.full_like(time, 1.8)
+    write("modes_trim_known", "modes_trim.txt", columns)
+
+    inverted = dict(columns, **{f"v(cmp_{c})": 1.8 - outputs[c] for c in MODE_IDLE})
+    write("modes_trim_inverted", "modes_trim.txt", inverted)
+    cut = time <= 6e-3
+    write("modes_trim_truncated", "modes_trim.txt", {name: values[cut] for name, values in columns.items()})
+
+
+def modes_supply_cases():
+    time = np.arange(0, 14e-3 + 1e-9, 50e-6)
+    columns = {"time": time}
+    windows = [(0, 2e-3, 1.10e-6), (2e-3, 5e-3, 300e-9), (5e-3, 8e-3, 330e-9),
+               (8e-3, 11e-3, 390e-9), (11e-3, 14.1e-3, 12e-9)]
+    supply = np.zeros_like(time)
+    for start, stop, current in windows:
+        supply[(time >= start) & (time < stop)] = -current
+    columns["i(vdd)"] = supply
+    for channel, current in zip(BANK, (12e-9, 13e-9, 14e-9)):
+        columns[f"i(vcmpdd{channel})"] = np.full_like(time, current)
+    # with the switches in, OTA_FB of ch1k carries 0.4 % less than shorted,
+    # OTA_Q of ch2k 0.1 % more, the comparator tap of ch500 0.05 % less
+    shifts = {("fb", "1k"): -0.004, ("q", "2k"): 0.001, ("cmp", "500"): -0.0005}
+    shorted = (time >= 0.8e-3) & (time < 1.9e-3)
+    for channel in BANK:
+        for ota in ("in", "q", "fb", "i", "pk", "cmp"):
+            full = 5e-9 if ota == "cmp" else 10e-9
+            current = np.full_like(time, full * (1 + shifts.get((ota, channel), 0.0)))
+            current[shorted] = full
+            columns[f"i(vtap_{ota}_{channel})"] = current
+    write("modes_supply_known", "modes_supply.txt", columns)
+    cut = time <= 9e-3
+    write("modes_supply_truncated", "modes_supply.txt", {name: values[cut] for name, values in columns.items()})
+
+
+MODE_SETTLE = {"500": (0.030, 8e-3), "1k": (-0.020, 4e-3), "2k": (0.050, 2e-3)}
+
+
+def modes_enable_cases():
+    time = np.arange(0, 110e-3 + 1e-9, 100e-6)
+    late = np.clip(time - 40e-3, 0, None)
+    columns = {"time": time}
+    for channel, (step, tau) in MODE_SETTLE.items():
+        final = VCM + MODE_IDLE[channel]
+        env = np.where(time < 40e-3, 0.05, final + step * np.exp(-late / tau))
+        columns[f"v(env_{channel})"] = env
+    for node, sign in (("bp", 1), ("lp", -1)):
+        for number, channel in enumerate(BANK):
+            columns[f"v({node}_{channel})"] = np.full_like(time, VCM + sign * 0.002 * (number + 1))
+    columns["v(vcm)"] = np.full_like(time, VCM)
+    write("modes_enable_known", "modes_enable.txt", columns)
+
+    drifting = dict(columns, **{"v(env_1k)": columns["v(env_1k)"] + 0.2 * np.clip(time - 90e-3, 0, None)})
+    write("modes_enable_drifting", "modes_enable.txt", drifting)
+
+
+def modes_change_cases():
+    time = np.arange(0, 42e-3 + 1e-9, 20e-6)
+    tone = np.sin(2 * np.pi * 500 * (time - 1e-3)) * (time > 1e-3)
+    bump = lambda at, height, tau: height * np.clip(time - at, 0, None) / tau * np.exp(1 - np.clip(time - at, 0, None) / tau)
+    vcm = VCM + bump(21.5e-3, 0.0012, 0.3e-3) - bump(31.5e-3, 0.0007, 0.3e-3)
+    env = vcm + 0.015 + 0.002 * np.sin(2 * np.pi * 2000 * time) + bump(21.5e-3, 0.0009, 1e-3) + bump(31.5e-3, 0.0004, 1e-3)
+    columns = {"time": time, "v(env_2k)": env, "v(env_500)": VCM + 0.09 * np.clip(time / 20e-3, 0, 1),
+               "v(bp_500)": VCM + 0.1 * tone, "v(vcm)": vcm}
+    write("modes_change_known", "modes_change.txt", columns)
+
+    # ch500 turned off at a zero crossing of its band, where it moves no charge
+    early = dict(columns, **{"v(bp_500)": VCM + 0.1 * np.sin(2 * np.pi * 500 * (time - 1.5e-3)) * (time > 1.5e-3)})
+    write("modes_change_zero", "modes_change.txt", early)
+
+
 if __name__ == "__main__":
     ac_cases()
     gm_cases()
@@ -390,3 +491,7 @@ if __name__ == "__main__":
     bank_tone_cases()
     bank_step_cases()
     bank_overload_cases()
+    modes_trim_cases()
+    modes_supply_cases()
+    modes_enable_cases()
+    modes_change_cases()
