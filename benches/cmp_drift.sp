@@ -5,6 +5,24 @@
 
 .include cmp_block.spice
 
+* ---------------------------------------------------------------- drive
+* env is a level that the search alters plus a ramp that starts at zero, so
+* the operating point of each transient is the searched level. Muted, and
+* every trim bit from a source that the search alters.
+venv    base  0     dc 0.28
+vramp   env   base  pwl(0 0 0.1m 0 1.6m -15m 4.6m 15m 7.6m -15m)
+vmute   dmute 0     {vdd}
+vb0     db0   0     0
+vb1     db1   0     0
+vb2     db2   0     0
+vb3     db3   0     0
+vb4     db4   0     0
+vb5     db5   0     0
+vb6     db6   0     0
+vb7     db7   0     0
+
+.save v(env) v(out) v(vdd) v(vcm)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -18,8 +36,8 @@ set half = "$&half"
 
 * ---------------------------------------------------------------- search and drift
 * env held at the ends and the middle of the idle spread, the code found by
-* successive approximation at 27 C with mute high, then the trip read by a
-* fine sweep at 27, 0 and 70 C with the code held.
+* successive approximation at 27 C, then the trip read by ramps of 10 mV/ms
+* up and down about it at 27, 0 and 70 C with the code held.
 foreach target 235 280 325
   let level = $target * 1m
   alter venv dc = $&level
@@ -34,38 +52,14 @@ foreach target 235 280 325
     end
   end
   option temp = 27
-  let low = ($target - 15) * 1m
-  let top = ($target + 15) * 1m
-  dc venv $&low $&top 0.5m
-  meas dc near27_$target when v(out)=$half rise=1
-  let low = near27_$target - 1m
-  let top = near27_$target + 1m
-  dc venv $&low $&top 20u
-  let index = vector(length(v(out)))
-  setscale index
-  wrdata cmp_drift_27_$target v(v-sweep) v(out) v(vdd) v(vcm)
+  tran 2u 7.6m 0 20u
+  wrdata cmp_drift_27_$target v(env) v(out) v(vdd) v(vcm)
   option temp = 0
-  let low = ($target - 15) * 1m
-  let top = ($target + 15) * 1m
-  dc venv $&low $&top 0.5m
-  meas dc near0_$target when v(out)=$half rise=1
-  let low = near0_$target - 1m
-  let top = near0_$target + 1m
-  dc venv $&low $&top 20u
-  let index = vector(length(v(out)))
-  setscale index
-  wrdata cmp_drift_0_$target v(v-sweep) v(out) v(vdd) v(vcm)
+  tran 2u 7.6m 0 20u
+  wrdata cmp_drift_0_$target v(env) v(out) v(vdd) v(vcm)
   option temp = 70
-  let low = ($target - 15) * 1m
-  let top = ($target + 15) * 1m
-  dc venv $&low $&top 0.5m
-  meas dc near70_$target when v(out)=$half rise=1
-  let low = near70_$target - 1m
-  let top = near70_$target + 1m
-  dc venv $&low $&top 20u
-  let index = vector(length(v(out)))
-  setscale index
-  wrdata cmp_drift_70_$target v(v-sweep) v(out) v(vdd) v(vcm)
+  tran 2u 7.6m 0 20u
+  wrdata cmp_drift_70_$target v(env) v(out) v(vdd) v(vcm)
   option temp = 27
 end
 .endc

@@ -13,3 +13,8 @@ biref  vdd   iref  i = 10n * (temper + 273.15) / 300.15
 vref   vref  0     0.28
 rvcm   vref  vcm   1meg
 cvcm   vcm   vss   20p
+
+* The operating point ties vcm to its reference, since gmin stepping through
+* 1 MOhm drags vcm off and fails; no DC current flows in vcm, so the tie
+* changes nothing once it lets go at the first time step.
+btie   vcm   vref  i = v(vcm, vref) * (time < 1n)

@@ -9,12 +9,13 @@
 vsig   src  0  dc 0.28
 
 * ---------------------------------------------------------------- modes
-* Every channel on to 2 ms, then ch500 alone, ch1k alone from 5 ms, ch2k
-* alone from 8 ms and every channel off from 11 ms. Each enable edge takes
+* Every channel on to 2 ms, then ch500 alone, ch1k alone from 8 ms, ch2k
+* alone from 14 ms and every channel off from 20 ms; each mode is read in
+* its sixth millisecond, after chan_gate's soft start. Each enable edge takes
 * 1 us.
-ven500    ven_500  0  pwl(0 {vdd} 5m {vdd} 5.001m 0)
-ven1k     ven_1k   0  pwl(0 {vdd} 2m {vdd} 2.001m 0 5m 0 5.001m {vdd} 8m {vdd} 8.001m 0)
-ven2k     ven_2k   0  pwl(0 {vdd} 2m {vdd} 2.001m 0 8m 0 8.001m {vdd} 11m {vdd} 11.001m 0)
+ven500    ven_500  0  pwl(0 {vdd} 8m {vdd} 8.001m 0)
+ven1k     ven_1k   0  pwl(0 {vdd} 2m {vdd} 2.001m 0 8m 0 8.001m {vdd} 14m {vdd} 14.001m 0)
+ven2k     ven_2k   0  pwl(0 {vdd} 2m {vdd} 2.001m 0 14m 0 14.001m {vdd} 20m {vdd} 20.001m 0)
 ren500    ven_500  en_500  1k
 ren1k     ven_1k   en_1k   1k
 ren2k     ven_2k   en_2k   1k
@@ -60,7 +61,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 
-tran 10u 14m 0 20u
+tran 10u 26m 0 20u
 wrdata modes_supply.txt i(vdd) i(vcmpdd500) i(vcmpdd1k) i(vcmpdd2k) i(vtap_in_500) i(vtap_q_500)
 + i(vtap_fb_500) i(vtap_i_500) i(vtap_pk_500) i(vtap_cmp_500) i(vtap_in_1k) i(vtap_q_1k)
 + i(vtap_fb_1k) i(vtap_i_1k) i(vtap_pk_1k) i(vtap_cmp_1k) i(vtap_in_2k) i(vtap_q_2k) i(vtap_fb_2k)

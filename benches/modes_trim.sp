@@ -9,14 +9,16 @@
 vsig   src  0  dc 0.28
 
 * ---------------------------------------------------------------- modes
-* Every channel on and muted, so threshold and hysteresis are off and
-* OTA_IN's tap is open; trim code 0, then 255 from 4.4 ms.
+* Every channel on and, from 50 us, muted, so threshold and hysteresis are
+* off and OTA_IN's tap is open; trim code 0, then 255 from 4.4 ms. Mute rises
+* after the operating point, which solves much faster with every tap on.
 xen500    en_500 vdd    logic_level  level=1
 xen1k     en_1k vdd     logic_level  level=1
 xen2k     en_2k vdd     logic_level  level=1
-xmute500  mute_500 vdd  logic_level  level=1
-xmute1k   mute_1k vdd   logic_level  level=1
-xmute2k   mute_2k vdd   logic_level  level=1
+vmute     dmute 0  pwl(0 0 50u 0 51u {vdd})
+rmute500  dmute mute_500  1k
+rmute1k   dmute mute_1k   1k
+rmute2k   dmute mute_2k   1k
 xthr0     thr0 vdd      logic_level  level=0
 xthr1     thr1 vdd      logic_level  level=1
 vcode     code  0  pwl(0 0 4.4m 0 4.401m {vdd})

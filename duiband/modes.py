@@ -24,9 +24,9 @@ TRIM_END = 9.3e-3
 
 SWITCHED = (0.2e-3, 0.7e-3)
 SHORTED = (1.3e-3, 1.8e-3)
-MODE_WINDOWS = {"all": (0.2e-3, 0.7e-3), "500": (4e-3, 5e-3), "1k": (7e-3, 8e-3),
-                "2k": (10e-3, 11e-3), "off": (13e-3, 14e-3)}
-SUPPLY_END = 14e-3
+MODE_WINDOWS = {"all": (0.2e-3, 0.7e-3), "500": (7e-3, 8e-3), "1k": (13e-3, 14e-3),
+                "2k": (19e-3, 20e-3), "off": (25e-3, 26e-3)}
+SUPPLY_END = 26e-3
 
 ENABLE_TIME = 40e-3
 ENABLE_END = 110e-3
@@ -35,10 +35,16 @@ ENABLE_FINAL = 5e-3
 ENABLE_DRIFT = 0.5e-3
 
 TRIM_CODES = (0, 1, 63, 64, 127, 128, 191, 192, 254, 255)
+CODE_PERIOD = 6.4e-3
+RAMP_START, RAMP_TOP, RAMP_END = 0.2e-3, 3.2e-3, 6.2e-3
+TRIM_SLOPE = 20.0                    # V/s of the muted ramps
+HYSTERESIS_START, HYSTERESIS_TOP, HYSTERESIS_END = 64.5e-3, 80.5e-3, 96.5e-3
+HYSTERESIS_SLOPE = 5.0
 TRIM_PAIRS = ((0, 1), (63, 64), (127, 128), (191, 192), (254, 255))
 DRIFT_TARGETS = (235, 280, 325)
 DRIFT_TEMPERATURES = {"cold": 0, "hot": 70}
 REFERENCE_TEMPERATURE = 27
+DRIFT_RAMP = (1.6e-3, 4.6e-3, 7.6e-3)      # up from, down from, end
 
 CHANGE_TIMES = {"off": 21.5e-3, "on": 31.5e-3}
 CHANGE_WINDOW = 10e-3
@@ -68,36 +74,52 @@ def crossing(time, signal, threshold, start, stop, rising):
                            f"between {start:g} and {stop:g} s")
 
 
-def sweep_trip(path):
-    """Level of env at which out crosses half the supply in a DC sweep
-    written as index, env, out, vdd and vcm, in volts against vcm. out must
-    rise with env; a sweep downwards follows the branch that starts high."""
-    _, env, out, vdd, vcm = read_table(path, ["index", "v(v-sweep)", "v(out)", "v(vdd)", "v(vcm)"])
-    order = np.argsort(env)
-    if not np.all(np.diff(env[order]) > 0):
-        raise MeasurementError(f"{path}: env repeats in the sweep")
-    low, high = env[order][0], env[order][-1]
-    if np.diff(env)[0] < 0:
-        env, out = env[::-1], out[::-1]
-    level = crossing(env, out, 0.5 * float(np.mean(vdd)), low, high, rising=True)
-    return level - float(np.mean(vcm))
-
-
 # ---------------------------------------------------------------- benches
 def post_cmp_trim(folder, out):
     """Muted trips of env_cmp at the codes next to each carry and at both
     ends, and its threshold and hysteresis at code 128."""
-    trips = {code: sweep_trip(folder / f"cmp_trim_{code}") for code in TRIM_CODES}
+    path = folder / "cmp_trim.txt"
+    time, env, output, vdd, vcm = read_table(path, ["time", "v(env)", "v(out)", "v(vdd)", "v(vcm)"])
+    check_span(path, time, 0.0, HYSTERESIS_END, "time")
+    half = 0.5 * float(np.mean(vdd))
+    relative = env - vcm
+
+    trips, lags = {}, {}
+    for number, code in enumerate(TRIM_CODES):
+        start = number * CODE_PERIOD
+        up = crossing(time, output, half, start + RAMP_START, start + RAMP_TOP, rising=True)
+        down = crossing(time, output, half, start + RAMP_TOP, start + RAMP_END, rising=False)
+        rising, falling = np.interp([up, down], time, relative)
+        trips[code] = 0.5 * (rising + falling)
+        lags[code] = 0.5 * (rising - falling) / TRIM_SLOPE
+
+    # the decision time of the muted ramps corrects the slower hysteresis ramps
+    lag = lags[128]
+    up = crossing(time, output, half, HYSTERESIS_START, HYSTERESIS_TOP, rising=True)
+    down = crossing(time, output, half, HYSTERESIS_TOP, HYSTERESIS_END, rising=False)
+    rising = float(np.interp(up, time, relative)) - lag * HYSTERESIS_SLOPE
+    falling = float(np.interp(down, time, relative)) + lag * HYSTERESIS_SLOPE
+
     steps = [trips[upper] - trips[lower] for lower, upper in TRIM_PAIRS]
-    rising = sweep_trip(folder / "cmp_rising.txt")
-    falling = sweep_trip(folder / "cmp_falling.txt")
     out.add("trip_0_mv", 1e3 * trips[0])
     out.add("trip_128_mv", 1e3 * trips[128])
     out.add("trip_255_mv", 1e3 * trips[255])
     out.add("step_max_mv", 1e3 * max(steps))
     out.add("step_least_mv", 1e3 * min(steps))
+    out.add("decision_us", 1e6 * lag)
     out.add("threshold_mv", 1e3 * (rising - trips[128]))
     out.add("hysteresis_mv", 1e3 * (rising - falling))
+
+
+def ramp_trip(path):
+    """Muted trip from a ramp up and down about it, the mean of the two
+    crossings, in volts against vcm."""
+    time, env, output, vdd, vcm = read_table(path, ["time", "v(env)", "v(out)", "v(vdd)", "v(vcm)"])
+    check_span(path, time, 0.0, DRIFT_RAMP[-1], "time")
+    half = 0.5 * float(np.mean(vdd))
+    up = crossing(time, output, half, DRIFT_RAMP[0], DRIFT_RAMP[1], rising=True)
+    down = crossing(time, output, half, DRIFT_RAMP[1], DRIFT_RAMP[2], rising=False)
+    return float(np.mean(np.interp([up, down], time, env - vcm)))
 
 
 def post_cmp_drift(folder, out):
@@ -106,9 +128,8 @@ def post_cmp_drift(folder, out):
     for name, temperature in DRIFT_TEMPERATURES.items():
         moves = []
         for target in DRIFT_TARGETS:
-            reference = sweep_trip(folder / f"cmp_drift_{REFERENCE_TEMPERATURE}_{target}")
-            moved = sweep_trip(folder / f"cmp_drift_{temperature}_{target}")
-            moves.append(moved - reference)
+            reference = ramp_trip(folder / f"cmp_drift_{REFERENCE_TEMPERATURE}_{target}")
+            moves.append(ramp_trip(folder / f"cmp_drift_{temperature}_{target}") - reference)
         out.add(f"drift_{name}_mv", 1e3 * max(moves, key=abs))
 
 

@@ -103,3 +103,35 @@ def test_change_rise_and_vcm(capsys):
 
 def test_change_away_from_a_crest_fails(capsys):
     fails(capsys, "modes_change", CASES / "modes_change_zero", "from vcm at the change")
+
+
+# ---------------------------------------------------------------- env_cmp alone
+def test_cmp_trim_steps_threshold_and_hysteresis(capsys):
+    figures, _ = passes(capsys, "cmp_trim", CASES / "cmp_trim_known")
+    # trips of the case, the largest step 1.2 mV at 191-192 and the least
+    # 0.5 mV at 127-128; a 75 us decision time on ramps of 20 and 5 mV/ms
+    assert figures["trip_0_mv"] == pytest.approx(-74.0, abs=0.05)
+    assert figures["trip_255_mv"] == pytest.approx(74.1, abs=0.05)
+    assert figures["step_max_mv"] == pytest.approx(1.2, abs=0.05)
+    assert figures["step_least_mv"] == pytest.approx(0.5, abs=0.05)
+    assert figures["decision_us"] == pytest.approx(75, abs=3)
+    assert figures["threshold_mv"] == pytest.approx(34.0, abs=0.2)
+    assert figures["hysteresis_mv"] == pytest.approx(13.0, abs=0.3)
+
+
+def test_cmp_trim_swapped_inputs_fail(capsys):
+    fails(capsys, "cmp_trim", CASES / "cmp_trim_swapped", "already above")
+
+
+def test_cmp_drift_worst_target_with_sign(capsys):
+    figures, _ = passes(capsys, "cmp_drift", CASES / "cmp_drift_known")
+    # moves of -1.2, +0.4, +2.1 mV cold and +3.1, -0.6, -4.7 mV hot
+    assert figures["drift_cold_mv"] == pytest.approx(2.1, abs=0.05)
+    assert figures["drift_hot_mv"] == pytest.approx(-4.7, abs=0.05)
+
+
+def test_cmp_drift_missing_temperature_fails(capsys, tmp_path):
+    for path in (CASES / "cmp_drift_known").iterdir():
+        if not path.name.startswith("cmp_drift_70_"):
+            (tmp_path / path.name).write_text(path.read_text())
+    fails(capsys, "cmp_drift", tmp_path, "no such file")

@@ -6,8 +6,8 @@
 FET = """C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}
 L={length}
 W={width}
-nf=1
-mult=1
+nf={fingers}
+mult={multiple}
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -50,10 +50,12 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def fet(self, model, x, y, drain, gate, source, bulk, width, length, note="", name=None, form=FET):
+    def fet(self, model, x, y, drain, gate, source, bulk, width, length, note="", name=None, form=FET,
+            fingers=1, multiple=1):
         self.devices += 1
         name = name or f"M{self.devices}"
-        self.lines.append(form.format(model=model, x=x, y=y, name=name, width=width, length=length))
+        self.lines.append(form.format(model=model, x=x, y=y, name=name, width=width, length=length,
+                                      fingers=fingers, multiple=multiple))
 
         # the nfet symbol has its drain on top, the pfet its source
         top, bottom = (drain, source) if model.startswith("nfet") else (source, drain)

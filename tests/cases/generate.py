@@ -416,10 +416,10 @@ def modes_trim_cases():
 
 
 def modes_supply_cases():
-    time = np.arange(0, 14e-3 + 1e-9, 50e-6)
+    time = np.arange(0, 26e-3 + 1e-9, 50e-6)
     columns = {"time": time}
-    windows = [(0, 2e-3, 1.10e-6), (2e-3, 5e-3, 300e-9), (5e-3, 8e-3, 330e-9),
-               (8e-3, 11e-3, 390e-9), (11e-3, 14.1e-3, 12e-9)]
+    windows = [(0, 2e-3, 1.10e-6), (2e-3, 8e-3, 300e-9), (8e-3, 14e-3, 330e-9),
+               (14e-3, 20e-3, 390e-9), (20e-3, 26.1e-3, 12e-9)]
     supply = np.zeros_like(time)
     for start, stop, current in windows:
         supply[(time >= start) & (time < stop)] = -current
@@ -437,7 +437,7 @@ def modes_supply_cases():
             current[shorted] = full
             columns[f"i(vtap_{ota}_{channel})"] = current
     write("modes_supply_known", "modes_supply.txt", columns)
-    cut = time <= 9e-3
+    cut = time <= 15e-3
     write("modes_supply_truncated", "modes_supply.txt", {name: values[cut] for name, values in columns.items()})
 
 
@@ -477,6 +477,58 @@ def modes_change_cases():
     write("modes_change_zero", "modes_change.txt", early)
 
 
+# ---------------------------------------------------------------- comparator block
+CMP_TRIPS = {0: -0.0740, 1: -0.0732, 63: -0.0315, 64: -0.0308, 127: -0.0002, 128: 0.0003,
+             191: 0.0309, 192: 0.0321, 254: 0.0732, 255: 0.0741}
+CMP_DELAY = 75e-6
+
+
+def step_output(time, env, trip, delay):
+    late = np.interp(time - delay, time, env)
+    return 1.8 / (1 + np.exp(np.clip(-(late - trip) / 1e-4, -60, 60)))
+
+
+def cmp_trim_cases():
+    time = np.arange(0, 96.5e-3 + 1e-9, 20e-6)
+    points = [(0, -0.104)]
+    trip = np.zeros_like(time)
+    for number, (code, level) in enumerate(CMP_TRIPS.items()):
+        start = number * 6.4e-3
+        points += [(start + 1e-6, level - 0.03), (start + 0.2e-3, level - 0.03), (start + 3.2e-3, level + 0.03),
+                   (start + 6.2e-3, level - 0.03), (start + 6.4e-3, level - 0.03)]
+        trip[time >= start] = level
+    points += [(64.001e-3, -0.02), (64.5e-3, -0.02), (80.5e-3, 0.06), (96.5e-3, -0.02)]
+    env = VCM + np.interp(time, *zip(*points))
+    muted = time < 64e-3
+    output = step_output(time, env - VCM, trip, CMP_DELAY)
+    # threshold 34 mV over code 128's muted trip, 13 mV of hysteresis
+    late = np.interp(time - CMP_DELAY, time, env - VCM)
+    rising = late > CMP_TRIPS[128] + 0.034
+    falling = (late < CMP_TRIPS[128] + 0.021) & (time > 80.5e-3)
+    state = np.where(time < 80.5e-3, rising, ~falling)
+    output = np.where(muted, output, 1.8 * state)
+    columns = {"time": time, "v(env)": env, "v(out)": output, "v(vdd)": np.full_like(time, 1.8),
+               "v(vcm)": np.full_like(time, VCM)}
+    write("cmp_trim_known", "cmp_trim.txt", columns)
+    write("cmp_trim_swapped", "cmp_trim.txt", dict(columns, **{"v(out)": 1.8 - output}))
+
+
+CMP_DRIFT = {235: (-0.0012, 0.0031), 280: (0.0004, -0.0006), 325: (0.0021, -0.0047)}
+
+
+def cmp_drift_cases():
+    time = np.arange(0, 7.6e-3 + 1e-9, 10e-6)
+    ramp = np.interp(time, [0, 0.1e-3, 1.6e-3, 4.6e-3, 7.6e-3], [0, 0, -0.015, 0.015, -0.015])
+    for target, (cold, hot) in CMP_DRIFT.items():
+        level = target * 1e-3 - VCM
+        for temperature, move in ((27, 0.0), (0, cold), (70, hot)):
+            trip = level - 0.0004 + move
+            output = step_output(time, level + ramp, trip, 60e-6)
+            write("cmp_drift_known", f"cmp_drift_{temperature}_{target}",
+                  {"time": time, "v(env)": VCM + level + ramp, "v(out)": output,
+                   "v(vdd)": np.full_like(time, 1.8), "v(vcm)": np.full_like(time, VCM)})
+
+
 if __name__ == "__main__":
     ac_cases()
     gm_cases()
@@ -495,3 +547,5 @@ if __name__ == "__main__":
     modes_supply_cases()
     modes_enable_cases()
     modes_change_cases()
+    cmp_trim_cases()
+    cmp_drift_cases()
