@@ -472,3 +472,83 @@ across the longer gate, so a local-interconnect bridge joins them (lvs found the
 open before it was added). The peak loop settles in 0.454 and 0.332 ms at slow_cold and
 fast_hot, and the burst bench at tt gives the same rise, ripple, release and attack to
 within 0.2 % (``signoff sim signoff/duiband.toml``, peak_step and burst).
+
+25. A series tap switch of the usual kind barely conducted at slow_cold
+-----------------------------------------------------------------------
+
+The plan put a series switch in every tap of a channel. At slow_cold an OTA's itap sits at
+0.65 V (0.97 V under vdd), and a PMOS switch with its gate at vss and its well at vdd passed
+1.8 % of the 10 nA tap there (43 % at tt); in a well of its own on itap a 1/1 um switch
+passed 12 % (scratch decks of chan_gate on the 1 kHz channel, schematic).
+
+Cause: with its source only 0.65 V over vss, a gate at vss leaves the switch under
+threshold, and a well at vdd adds body effect.
+
+Fix: the first cut used NMOS switches with their gates at vdd. The final chan_gate uses a
+0.42/0.15 um PMOS in a well of its own tied to its itap, whose gate ramps to vss; it passes
+the tap within 0.0055 % of a shorted switch at slow_cold (38.7 mV drop).
+
+26. Every enable and disable stepped vcm by 7 to 9 mV
+-----------------------------------------------------
+
+The first chan_gate switched the taps in about 30 us. With vcm driven through 1 MOhm and
+20 pF, every turn-on and turn-off of the 1 kHz channel moved vcm by 6.9 to 9.1 mV over the
+three corners, against the 2 mV of the mode-change row (block bench benches/chan_gate.sp,
+schematic). The parking, which the plan had suspected, moved only about 1 fC.
+
+Cause: four OTAs of a channel take vcm on one input, and each input carries a pair device
+and its diffuser gates. When the tap switches, their sources and wells jump by about 0.5 V
+in about 30 us, and 0.4 to 0.6 pC flows through vcm at once.
+
+Fix: soft start. Each tap switch's gate is a ramp (a MOS capacitor charged and discharged
+by about 0.5 nA copied from vbn), so the switch follows its gate and each OTA turns on and
+off over 2 to 4 ms, while no logic gate takes the ramp as an input. The block bench then
+gives at most 1.13 mV, and the bank's mode-change row 0.29 to 0.81 mV with another channel
+listening (modes_change, three corners, schematic mode leaves in the extracted bank). The
+soft start adds up to 4.3 ms to an enable, which the settling row includes.
+
+27. A comparator of single-unit devices made the bank run out of memory
+-------------------------------------------------------------------------
+
+The first env_cmp drew every trim, bias and pair unit as its own transistor, 393 to 409
+devices, so the three comparators added about 1200 devices to the bank's 2300. Each bank
+run took about 3 GB, eight runs in parallel were ended by the kernel's out-of-memory
+killer (bank_ac at tt with 30 samples), and a modes_trim run took 94 s.
+
+Cause: the trim DAC holds 255 matched units and its segments switch networks of their own.
+
+Fix: each group of identical units in env_cmp is one device with mult set to its count
+(104 devices). The kit scales each device's threshold mismatch by 1/sqrt(W L mult), so a
+group's current has the spread of that many units, which is all the trim depends on. The
+units are drawn one by one when the leaf is laid out.
+
+28. Two single-channel supply rows are missed by 1 to 5 nA
+----------------------------------------------------------
+
+With one channel on, the bank draws 350.3, 376.4 and 436.3 nA at tt for ch500, ch1k and
+ch2k alone, against 345, 375 and 435 nA (modes_supply, schematic mode leaves in the
+extracted bank). A first cut gave 347.4, 374.7 and 434.7 nA.
+
+Cause: each limit adds the channel's budget of the bank plan, iref and a 15 nA comparator.
+ch500's own OTAs draw about 323 nA against the 320 nA estimate, the comparator draws
+14.4 nA (13.4 nA in the first cut), and each parked channel's follower 1.4 nA, which the
+limit does not count.
+
+Fix: not yet. Halving the followers' current (parking from a rail would then take about
+40 ms) and trimming the comparator's tail would recover about 2.4 nA, enough for ch1k and
+ch2k but not for ch500. The three rows stand on signoff/pending with these figures.
+
+29. DC sweeps of the comparator took minutes in sign-off
+--------------------------------------------------------
+
+The first block bench of env_cmp found its trips with DC sweeps. Run alone it took 10 s;
+under signoff every sweep point needed gmin stepping and the bench took 8 minutes, and two
+hysteresis sweeps read only 0.5 mV (one sweep step) because a point that gmin stepping
+solved from scratch lost the branch.
+
+Cause: as in entry 13, sign-off runs ngspice in a compatibility mode in which a DC sweep
+starts each point afresh.
+
+Fix: the trips are read from transient ramps of env, up and down about each code's trip,
+and the mean of the two crossings cancels the decision time; the hysteresis is read from a
+slower ramp, corrected by that decision time (benches/cmp_trim.sp).

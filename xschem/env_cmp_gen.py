@@ -10,8 +10,8 @@ from pathlib import Path
 from sheet import Sheet
 
 # ---------------------------------------------------------------- sizes
-BIAS = (3, 6)               # W, L in um
-FEED = (6, 12)
+BIAS = (2, 4)               # W, L in um
+FEED = (4, 8)
 FEED_MIRROR = (4, 8)
 TRIM = (0.5, 20)
 PAIR = (3, 1)
@@ -25,8 +25,10 @@ LOGIC = (0.42, 1)
 DIODE_UNITS = 10
 TAIL_UNITS = 9
 LOAD_UNITS = 2
-FEED_MIRROR_UNITS = 2
-TRIM_DIODE_UNITS = 15
+FEED_BRANCHES = 2
+FEED_STACK = 4
+FEED_MIRROR_UNITS = 4
+TRIM_DIODE_UNITS = 14
 ENV_UNITS = 5
 HYSTERESIS_UNITS = 2
 VCM_FIXED_UNITS = 2
@@ -103,25 +105,25 @@ def build():
     bias.fet("pfet_01v8", "itap", "itap", "vdd", "vdd", *BIAS,
              "tap diode unit, ten share the 5 nA tap", name="MDIODE", multiple=DIODE_UNITS)
     bias.fet("pfet_01v8", "tail", "itap", "vdd", "vdd", *BIAS,
-             "tail unit, nine give the pair 4.5 nA, 18 um2 for the trim ratio",
-             name="MTAIL", multiple=TAIL_UNITS)
+             "tail unit, nine give the pair 4.5 nA", name="MTAIL", multiple=TAIL_UNITS)
     bias.fet("pfet_01v8", "out", "itap", "vdd", "vdd", *BIAS,
              "output load unit, two give out a 1 nA edge", name="MLOAD", multiple=LOAD_UNITS)
 
     # The trim current is a fixed ratio of like units to the tail, so the span
-    # holds over corners. The feed pair has the tail's W/L at four times the
-    # area, because its match to the tail sets most of the span's spread.
+    # holds over corners. The feed stacks have the tail's W/L at four times
+    # its area, because their match to the tail sets most of the span's spread.
     feed = Column(sheet, 700, -1400, "Trim feed and trim diode")
-    feed.fet("pfet_01v8", "feed_link", "itap", "vdd", "vdd", *FEED,
-             "feed unit, tail W/L at 72 um2", name="MFEED1")
-    feed.fet("pfet_01v8", "feed", "itap", "feed_link", "vdd", *FEED,
-             "feed unit in series, 0.2 nA for the trim diode", name="MFEED2")
+    for branch in range(FEED_BRANCHES):
+        links = ["vdd"] + [f"feed{branch + 1}_link{unit + 1}" for unit in range(FEED_STACK - 1)] + ["feed"]
+        for unit in range(FEED_STACK):
+            feed.fet("pfet_01v8", links[unit + 1], "itap", links[unit], "vdd", *FEED,
+                     "feed unit, the tail's W/L at 32 um2", name=f"MFEED{branch + 1}_{unit + 1}")
     feed.fet("nfet_01v8", "feed", "feed", "vss", "vss", *FEED_MIRROR,
              "feed mirror diode unit, 32 um2 for the trim ratio", name="MFEEDDIODE", multiple=FEED_MIRROR_UNITS)
     feed.fet("nfet_01v8", "trim_gate", "feed", "vss", "vss", *FEED_MIRROR,
              "feed mirror output unit, copy of the diode unit", name="MFEEDOUT", multiple=FEED_MIRROR_UNITS)
     feed.fet("pfet_01v8", "trim_gate", "trim_gate", "vdd", "vdd", *TRIM,
-             "trim diode unit, a trim unit so the DAC copies it exactly", name="MTRIMDIODE", multiple=TRIM_DIODE_UNITS)
+             "trim diode unit, a trim unit so the DAC copies it", name="MTRIMDIODE", multiple=TRIM_DIODE_UNITS)
 
     # off state
     park = Column(sheet, 1400, -1400, "Parked while en is low")
