@@ -529,3 +529,170 @@ unless stated otherwise.
 The review reported R31 to R35 and no others; it was not asked to confirm the rest of the
 plan. It checked that Magic's 30 um limit on a MIM side is only a parameter check that the
 device generator does not call, which matters to the hold units of the peak holds.
+
+8. Review of the modes plan
+---------------------------
+
+Before the modes were built, their plan (channel enable, a trimmed comparator on each
+envelope and the wake logic) was reviewed by reading it with the bank's netlists,
+generators, configuration and README table, and the kit's Liberty, by hand calculation;
+nothing was run for the review. The rows name the runs that cover each finding in the
+build of the mode leaves, or "with wake_ctrl" where the covering run needs the logic.
+Figures of signoff/modes.toml come from two sign-off runs of it in the working tree: the
+comparator's rows and the supply at slow_cold and fast_hot from the run at commit 7eb62f4,
+the mode change, settling and tt supply from an earlier run at commit 618acee, whose
+comparator differed only in the stacking of its trim feed (README section 7.1). The mode
+leaves are schematics in the extracted bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R36
+     - high
+     - A comparator against vcm plus a fixed threshold sits between about -1 and +71 mV
+       over env's idle level, whose spread comes from the offsets of OTA_I and the peak
+       OTA: it wakes in silence or never.
+     - env_cmp carries an 8-bit trim that wake_ctrl will search with the input cut off,
+       and the threshold is a ratio of pair units added on top, independent of the
+       code.
+     - With wake_ctrl: the threshold rows (modes_threshold, 30 samples, three corners)
+       stand on signoff/pending. Built so far: the threshold at the default code over the
+       muted trip, 33.6, 33.6 and 35.2 mV at tt, slow_cold and fast_hot, 27.8 to 40.3 mV at 3 sigma over 30 samples of the comparator alone (cmp_trim).
+   * - R37
+     - high
+     - bp and lp float while a channel is off; turned on from a rail, the loop's
+       overshoot charges env and a false wake follows every enable.
+     - chan_gate parks bp at vcm with a follower that draws from the rails, and ties lp
+       to bp, while the channel is off; the settling row sets the blanking.
+     - settle_after_enable rows (modes_enable: 40 ms off with bp and lp started at the
+       rails, then on): ch500 7.1 to 11.3 ms, ch1k 4.0 to 6.6 ms, ch2k 3.2 to 4.5 ms over the three corners, against 60, 30 and 15 ms; bp and lp parked within 3.3 to 7.5 mV of vcm at the
+       enable. The enable-in-silence row comes with wake_ctrl.
+   * - R38
+     - medium
+     - Supply limits of the first form did not count iref, the comparators or the gated
+       taps.
+     - chan_gate gates all six taps; the comparator holds cmp low and its diode off
+       while off; the limits of section 11.4.
+     - supply and comparator rows (modes_supply, tt): every channel on 1.133 uA, every channel off 17.5 nA, each comparator 14.4 nA at tt (commit 618acee). The three
+       single-channel rows miss by 1.3 to 5.3 nA and stand on signoff/pending
+       (doc/failures.rst, entry 28). The logic's current comes with wake_ctrl.
+   * - R39
+     - medium
+     - The logic budget of the first form allowed about 40 flip-flops at ff, 100 C,
+       where a dfrtp_1 leaks 18 nA, and an ungated clock costs about 24 nA.
+     - Count the state first, gate the clock, measure at tt from the netlist.
+     - With wake_ctrl (logic_current row, flow's flip-flop count).
+   * - R40
+     - medium
+     - The first form's CI budget broke the 30-minute cap.
+     - Rows on one circuit share a run; the comparator's rows run on its block bench;
+       budgets of 0.3 CPU-hours for the modes and 3 for the whole CI.
+     - README section 8: the modes configuration takes well over its 0.3 CPU-hours, since each bank transient takes minutes (doc/failures.rst, entry 30); the CI time stands on signoff/pending.
+
+9. Review of the drawn leaves
+-----------------------------
+
+The nine drawn leaves were reviewed as they landed (commit 12f3195), and the revised modes
+plan was read again for faults at mode changes, limits and errors; R41 to R43 and R50 come
+from reading and runs of that commit, R44 to R48 from hand calculation, R49 from writing a
+bench of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, result
+   * - R41
+     - high
+     - A trim span of +-48 mV left about 5 mV beyond duiband's idle spread (-42.7 to
+       +34.5 mV at slow_cold) before the comparator's own offset; ch500 and ch2k were
+       never measured.
+     - The idle spread of every channel was measured first (bank_ac, 30 samples:
+       sigma 13.0 to 13.7 mV at every corner and channel, sample extremes -31.2 to
+       +29.0 mV). The span is 8 bits of about 0.6 mV, +-78 to 82 mV at tt, the step at
+       most 2 mV.
+     - New bank rows envelope_idle_spread_500, _1k, _2k (bank_ac, 3 sigma within
+       +-50 mV): the bank_ac mismatch runs made before the mode leaves went in (which add only a gate on env) gave sigma 13.0 to 13.7 mV and sample extremes of -31.2 to +29.0 mV at every corner and channel; the rows' own verdict comes with the first CI run that finishes. trim_span_low and _high (cmp_trim, 30 samples, three
+       corners, at least 60 mV from vcm): the 3-sigma end nearest vcm at code 0 is -72.0, -71.8 and -75.7 mV, at code 255 +68.9, +68.2 and +73.0 mV at tt, slow_cold and fast_hot. trim_step (at most 2 mV):
+       1.50, 1.46 and 1.58 mV at 3 sigma.
+   * - R42
+     - high
+     - Parking a channel dumps up to 1.6 pC into vcm, which every other channel takes as
+       its reference, and vcm was ideal in every bench.
+     - The mode benches drive vcm through 1 MOhm with 20 pF. Parking takes its charge
+       from the rails through a follower; the OTAs' own vcm charge, the larger part,
+       is spread over 2 to 4 ms by chan_gate's soft start (doc/failures.rst, entry 26).
+     - mode_change rows (modes_change): env_2k - vcm rises at most 0.58 mV and vcm moves 0.29 to 0.81 mV after either change at the three corners. The datasheet's modes section
+       (vcm's charge at a mode change, the highest source impedance) comes with the
+       drawing of the mode leaves.
+   * - R43
+     - low
+     - The crossings record predated the drawn mirrors, trees and holds.
+     - `make crossings` rerun with every leaf drawn.
+     - doc/records/crossings.txt, crossings_schematic.txt and model_crossings.txt at
+       commit 12f3195: every row of the channel met at the ten crossings, the model's
+       overload ripple the one miss (README section 5).
+   * - R44
+     - high
+     - A search while the band is loud trims to the tone's envelope and leaves the
+       channel deaf.
+     - mute cuts OTA_IN's tap through its own soft switch; bp's DC is held by OTA_I's
+       loop; a search that ends at either end of the span is a failed search (logic).
+     - chan_gate block bench: OTA_IN's tap falls to 0.13 to 0.86 pA when muted, vcm
+       moves at most 0.17 mV (schematic, three corners). The enable-during-a-tone row
+       and the logic bench come with wake_ctrl.
+   * - R45
+     - high
+     - Hysteresis during the search keeps bits wrongly, upwards by up to h.
+     - mute turns the comparator's threshold and hysteresis off; each trial's wait is
+       set from the comparator's decision time.
+     - cmp_trim: the muted ramps up and down about each code cross within twice the
+       decision time of each other (a decision time of 66 to 67 us on the 20 mV/ms ramps), and the hysteresis row (mute low)
+       gives 13.0 to 13.8 mV at the three corners; over 30 samples its 3-sigma low end is 9.8 mV, under the 10 mV that the row holds at the nominal. The threshold row with wake_ctrl's own search comes with
+       wake_ctrl.
+   * - R46
+     - medium
+     - The first mode-change row bounded env alone, allowed 5 mV and passed an instant
+       dump into vcm.
+     - env_2k - vcm at most 1.5 mV over its value before each change, vcm within 2 mV.
+     - mode_change rows: env_2k - vcm rises at most 0.58 mV and vcm moves 0.29 to 0.81 mV after either change at the three corners. The flag clause, with ch2k's trip 20 mV over its
+       idle level, comes with wake_ctrl.
+   * - R47
+     - medium
+     - Trim units beside a subthreshold pair move the trip in proportion to absolute
+       temperature, while the offsets they cancel do not.
+     - A row at a held code over 0 to 70 C.
+     - trim_drift_cold and _hot (cmp_drift, tt, 30 samples, codes searched at 27 C for
+       env at -45, 0 and +45 mV from vcm): in the 10 of 30 samples that had run when this was written, the worst move was -1.6 mV at 0 C and +1.5 mV at 70 C; the row's verdict comes with the first CI run that finishes.
+   * - R48
+     - medium
+     - en_cfg changed at run time and unsynchronised could set en while blanking and the
+       search miss it.
+     - Synchronise en_cfg, cal and clr; one synchronised copy feeds everything.
+     - With wake_ctrl (logic bench).
+   * - R49
+     - medium
+     - thr is shared, so zeroing it for one channel's search drops every other
+       channel's threshold.
+     - Each channel's own mute turns its comparator's threshold and hysteresis off;
+       thr stays static (env_cmp's mute input).
+     - With wake_ctrl (logic bench: a search on one channel while another listens).
+   * - R50
+     - medium
+     - Crossings with every leaf drawn put Q over mismatch at 2.375 at ff, 1.98 V, 0 C,
+       1 % from its limit; chan_gate's switches were still to come.
+     - The mode leaves touch only itap, never d1, d2 or pd, and move no tail current by
+       more than 1 %. The drawn top is to take Q's margin back to 3 %.
+     - tap_switch row (modes_supply, every channel on, switches in against shorted):
+       1.1e-5 %, 0.0016 % and 5.7e-6 % at tt, slow_cold and fast_hot; the bank's Q rows over mismatch with the mode leaves in: not yet, the first CI run with the mode leaves had not reached them when this was written.
+       The 3 % margin comes with the drawn top.

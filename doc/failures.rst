@@ -552,3 +552,21 @@ starts each point afresh.
 Fix: the trips are read from transient ramps of env, up and down about each code's trip,
 and the mean of the two crossings cancels the decision time; the hysteresis is read from a
 slower ramp, corrected by that decision time (benches/cmp_trim.sp).
+
+30. The mode leaves made every bank run several times slower
+------------------------------------------------------------
+
+With chan_gate and env_cmp in every channel, the bank's operating point at tt took 1604
+iterations and 22 s against 1302 iterations and 13.5 s before (bank_ac deck run alone),
+and bank_ac took 59 s a run. In the CI run of commit 7eb62f4 each tone deck of
+signoff/bank.toml took 390 to 1010 s against about 100 to 160 s before, so the bank's
+sign-off no longer fits CI's 30 minutes.
+
+Cause: not found yet. The extra devices (about 450, a fifth of the bank) explain the
+operating point but not the tone decks; the comparators, whose trip at the bank's default
+code lies 34 mV over each env's idle level, switch during each centre tone, and their
+high-gain nodes may hold the time step down while env moves near the trip.
+
+Fix: not yet. The next step is a tone deck timed with the comparators' codes set so that
+they never trip, to separate the two causes. The CI time stands on signoff/pending as
+ci_time.

@@ -274,8 +274,11 @@ down the column and take one contact in the centre gap, where vbn joins the four
 in metal2. Each tap's drains meet on a metal2 track in its rows and climb on a metal3
 trunk to its cascode. The cascodes and the cascode diode stand turned in one row above
 the array, their gates joined in poly as the iref line. The map of bias_tree's upper
-half is given below (D diode, d dummy); the lower half is its mirror image, and
-bias_bank has fifteen row pairs in the same pattern.
+half is given below (D diode, d dummy); the lower half is its mirror image. bias_bank
+has seventeen row pairs in the same pattern: fifteen OTA taps of eight units and three
+comparator taps of four units (5 nA), each a single quad, with four filler units on vbn
+in the one quad left over; its three comparator cascodes stand at the right end of the
+cascode row.
 
 ```
 d   d    d    d    d    d
@@ -311,7 +314,8 @@ source strap of one unit of the third tap in layout/bias.tcl; lvs refuses both t
 
 Every leaf is drawn and listed below. Each script writes its GDS and LEF into
 build/layout (`make layout`), each LEF passes signoff's lef check, and the area is
-signoff's CELL.area_um2 from lvs (CI run of commit 217e6c2). The device count is
+signoff's CELL.area_um2 from lvs (CI run of commit 217e6c2; bias_bank from `signoff run
+signoff/bias_hold.toml` at commit d23cd6e, with its comparator taps). The device count is
 what lvs matches (dummies dropped), with the devices drawn in brackets.
 
 | cell | script | devices | area | size | LEF |
@@ -325,7 +329,7 @@ what lvs matches (dummies dropped), with the devices drawn in brackets.
 | peak_hold_500 | layout/peak_hold.tcl | 41 (41) | 6354.6 um2 | 85.0 x 74.7 um | build/layout/peak_hold_500.lef |
 | peak_hold_2k | layout/peak_hold.tcl | 23 (23) | 6354.6 um2 | 85.0 x 74.7 um | build/layout/peak_hold_2k.lef |
 | bias_tree | layout/bias.tcl | 54 (90) | 2493.2 um2 | 56.1 x 44.0 um | build/layout/bias_tree.lef |
-| bias_bank | layout/bias.tcl | 144 (220) | 5063.7 um2 | 56.1 x 89.6 um | build/layout/bias_bank.lef |
+| bias_bank | layout/bias.tcl | 163 (247) | 5577.8 um2 | 56.1 x 98.7 um | build/layout/bias_bank.lef |
 
 ## 5. Crossings
 
@@ -414,7 +418,8 @@ of identical legs. The 1 kHz channel is duiband's biquad and peak detector uncha
                 │           duiband's peak detector, leak of 30 units W=2 L=8 ──▶ env_1k
                 └──▶ ch2k : OTA_IN ÷2, OTA_Q ÷2, OTA_FB ÷1, OTA_I ÷1, C1, C2 ──▶ bp_2k, lp_2k
                             peak detector, leak of 18 units W=2 L=8 ────────────▶ env_2k
-  iref ──▶ bias_bank ──▶ fifteen cascoded 10 nA taps, vbn for the three leaks
+  iref ──▶ bias_bank ──▶ fifteen cascoded 10 nA taps, three 5 nA comparator taps, vbn
+  each tap through its channel's chan_gate; each env into its channel's env_cmp ──▶ cmp
 ```
 
 The new leaves are xschem/mirror_div8.sch (xschem/mirror_gen.py), xschem/bias_bank.sch
@@ -505,14 +510,120 @@ mismatch samples. The bank's sign-off took 754 s of wall time and 5777 CPU-s in 
 its 93 AC runs solves the operating point once, which takes about 1300 iterations of gmin
 stepping, and every deck but the noise deck solves with KLU (doc/failures.rst, entry 22).
 
+### 7.1 Modes
+
+Each channel of the bank can be turned off, and each carries a comparator on its envelope
+that will wake the platform, so that nothing else has to watch the three envelopes. The
+comparator is trimmed to its own env's idle level by a search with the channel's input
+cut off, and a shared threshold is added on top. The logic that will drive the mode
+inputs, wake_ctrl, comes next; until then the benches drive en, mute, thr and the trim
+codes themselves.
+
+```
+            en_c, mute_c                       thr1 thr0 (shared)   trim_c[7:0]
+                 │                                   │                │
+  bias_bank ──▶ chan_gate (six soft tap switches) ──▶ OTA_IN, OTA_Q, OTA_FB, OTA_I, peak OTA
+                 │   parking follower: bp, lp to vcm while off          │
+                 └──▶ comparator tap ──▶ env_cmp (env against vcm + trim + threshold) ──▶ cmp_c
+                                                        ▲                         │
+                                                       env_c              wake_ctrl (to come)
+```
+
+The top cell gains the following ports, with bit 0 of every vector for ch500, ch1k or
+bit 0 of a trim code first.
+
+| port | direction | level | note |
+|---|---|---|---|
+| en_500, en_1k, en_2k | input | 0 or vdd | 1 turns the channel on, with a soft start of up to 4.3 ms |
+| mute_500, mute_1k, mute_2k | input | 0 or vdd | 1 cuts OTA_IN's tap and turns the comparator's threshold and hysteresis off, for the trim search |
+| thr0, thr1 | input | 0 or vdd | threshold code, shared and static; code 10 is the default |
+| trim_500_0 to _7, trim_1k_0 to _7, trim_2k_0 to _7 | input | 0 or vdd | trim code of each comparator, a higher code raises the trip |
+| cmp_500, cmp_1k, cmp_2k | output | 0 or vdd | high while env is over the trip, low while the channel is off; asynchronous |
+| vcm | input | 0.28 V | now takes charge at a mode change; the mode benches drive it through 1 MOhm with 20 pF |
+
+chan_gate (xschem/chan_gate.sch, from xschem/chan_gate_gen.py, 43 devices) puts a PMOS
+switch in each of the channel's six taps, in a well of its own on its itap, because an
+OTA's itap sits only 0.65 V over vss at slow_cold. The switches' gates are ramps, MOS
+capacitors charged and discharged by about 0.5 nA copied from vbn, so each OTA turns on
+and off over 2 to 4 ms and the charge that its inputs on vcm take (0.4 to 0.6 pC a
+channel) reaches vcm as a current of well under a nanoampere (doc/failures.rst, entry 26).
+OTA_IN's switch has a ramp of its own, driven by mute as well as en. While the channel is
+off a five-transistor follower on vbn holds bp at vcm from the rails and a switch ties lp
+to bp, so vcm only sees a gate; it draws about 1.4 nA while the channel is off and
+nothing while it is on.
+
+env_cmp (xschem/env_cmp.sch, from xschem/env_cmp_gen.py) folds its 5 nA tap through a
+PMOS diode into a PMOS pair with its env units against its vcm units on an NMOS mirror,
+and a common-source stage with a 1 nA load drives cmp, so no branch draws more than its
+bias while env moves slowly. The trim is a current DAC of trim units steered between the
+two sides of the load, five binary bits and a thermometer of seven 32-unit segments for
+the top three, so that no carry compares large groups. The threshold takes vcm-side pair
+units away at their sources (a ratio, so it does not depend on the trim code), and the
+hysteresis adds env-side units while cmp is high; mute turns both off. Each group of
+identical units is one device with mult set to its count (doc/failures.rst, entry 27).
+
+The trim span is judged in two parts. The bank's rows envelope_idle_spread_500, _1k and
+_2k hold each env's idle level within 50 mV of vcm (bank_ac, 30 samples, three corners,
+every OTA with mismatch), and the trim span rows of signoff/modes.toml hold the
+comparator's trip at codes 0 and 255 at least 60 mV from vcm over its own mismatch, so
+that the span reaches 10 mV beyond any idle level that the bank passes. A direct run on
+the whole bank (modes_trim, no row) reads each env's idle level and its comparator's trips
+at codes 0 and 255 in one run; it costs about two minutes a run.
+
+The rows of signoff/modes.toml that need no logic are listed below. The comparator's
+rows come from a sign-off run of signoff/modes.toml at commit 7eb62f4 (env_cmp alone,
+schematic, 30 samples at each corner, 3-sigma ends), the bank's rows from an earlier run
+at commit 618acee, whose comparator differed only in the stacking of its trim feed
+(schematic mode leaves in the extracted bank, vcm through 1 MOhm with 20 pF). Neither
+run is a CI run.
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| trim_span_low (3 sigma end) | at most -60 mV | -72.0 | -71.8 | -75.7 | cmp_trim |
+| trim_span_high (3 sigma end) | at least 60 mV | 68.9 | 68.2 | 73.0 | cmp_trim |
+| trim_step (3 sigma end) | at most 2 mV | 1.50 | 1.46 | 1.58 | cmp_trim |
+| hysteresis | at least 10 mV | 13.1 | 13.0 | 13.8 | cmp_trim |
+| trim_drift_cold, trim_drift_hot | -10 to 10 mV | -1.6 / +1.5 (10 of 30 samples) | row at tt | row at tt | cmp_drift |
+| tap_switch | at most 1 % | 1.1e-5 | 0.0016 | 5.7e-6 | modes_supply |
+| settle_after_enable_500 / _1k / _2k | 60 / 30 / 15 ms | 10.1 / 5.4 / 4.5 | 11.3 / 6.6 / 4.4 | 7.1 / 4.0 / 3.2 | modes_enable |
+| mode_change_env_off / _on | at most 1.5 mV | 0.006 / 0.019 | 0.039 / 0.169 | 0.58 / -0.41 | modes_change |
+| mode_change_vcm_off / _on | at most 2 mV | 0.57 / 0.52 | 0.73 / 0.73 | 0.29 / 0.81 | modes_change |
+| supply_all_on | at most 1.2 uA | 1.133 | row at tt | row at tt | modes_supply |
+| supply_500_alone / _1k / _2k | 345 / 375 / 435 nA | 350.3 / 376.4 / 436.3, missed | row at tt | row at tt | modes_supply |
+| supply_all_off | at most 20 nA | 17.5 | row at tt | row at tt | modes_supply |
+| comparator_current | at most 15 nA | 14.4 | row at tt | row at tt | modes_supply |
+
+The comparator's default threshold is 33.6 mV over its muted trip at tt (27.8 to 40.3 mV
+at 3 sigma over its own mismatch at the three corners), its own offset has a sigma of
+2.2 to 2.3 mV, and it decides in about 67 us on a 20 mV/ms ramp (cmp_trim). Its hysteresis
+over mismatch reaches down to 9.8 mV at 3 sigma, under the 10 mV that the row holds at the
+nominal. The three single-channel supply rows are missed by 1.3 to 5.3 nA and stand on
+signoff/pending (doc/failures.rst, entry 28). The planted fault of the modes swaps
+env_cmp's two inputs in its generator and schematic; the hysteresis row must catch it.
+The rows that need wake_ctrl (the threshold after its own search, wake, two octaves, the
+disabled channel, the mode change's flag, enable during a tone and in silence, the logic
+bench, the flow and the logic's current) stand on signoff/pending, each by name.
+
 ## 8. Sign-off status
 
-CI (`.ci/run`) ran on a fresh clone of commit 5ff3559 beside a copy of `../shared`, with
-an empty HOME, under `/usr/bin/time`, on the 8 cores of this machine. It exited with 0
-after 1055 s of wall time and 7523 CPU-s (7137 s user, 387 s sys, 2.09 CPU-hours): the
-203 measurement, fit and bank tests passed, and each configuration ended in SIGNOFF
-PASS with every planted fault caught. The wall and CPU time of each configuration are
-those that the Makefile prints (bash's `time` over `signoff run`).
+With the mode leaves in the bank, CI (`.ci/run`) was started on a fresh clone of commit
+7eb62f4 beside a copy of `../shared`, with an empty HOME, under `/usr/bin/time`, on the 8
+cores of this machine. It built every leaf and drew every drawn one, ran `make burst`
+(every burst row met at tt, the same figures as in section 3) and the 225 measurement,
+fit, bank and mode tests, which passed, and was still in the bank's sign-off when this was written. Its
+verdicts are therefore not quoted here. The bank's tone decks took 390 to 1010 s a run in
+that run, against about 100 to 160 s before the mode leaves (doc/failures.rst, entry 30),
+so the whole CI no longer fits 30 minutes and 3 CPU-hours; it stands on signoff/pending
+as ci_time.
+
+signoff/modes.toml was run whole in the working tree at commit 7eb62f4, beside the CI
+run; section 7.1 quotes its comparator rows. It had not finished its bank transients and
+its planted fault when this was written, so its verdict is not quoted either.
+
+The last CI run that finished is that of commit 5ff3559, before the mode leaves. It
+exited with 0 after 1055 s of wall time and 7523 CPU-s (2.09 CPU-hours), with every
+configuration in SIGNOFF PASS and every planted fault caught. The wall and CPU time of
+each configuration are those that the Makefile prints (bash's `time` over `signoff run`).
 
 | configuration | rows and faults | wall time | CPU time |
 |---|---|---|---|
@@ -522,37 +633,23 @@ those that the Makefile prints (bash's `time` over `signoff run`).
 | signoff/mirrors.toml | DRC, LVS, extraction, LEF and 4 of 4 rows, 1 planted fault caught | 10 s | 28 s |
 | signoff/ota_core.toml | DRC, LVS, extraction, LEF of ota_core, mirror_div2 and bias_tree, 2 of 2 rows, 1 planted fault caught | 20 s | 52 s |
 
-The CI run of commit 217e6c2 gave the figures that sections 3, 4 and 7 quote, in 993 s
-and 7138 CPU-s (bank 754 s and 5777 CPU-s, bias_hold 27 s and 180 CPU-s, duiband 170 s
-and 1105 CPU-s, mirrors 8 s and 23 CPU-s, ota_core 18 s and 33 CPU-s), and a CI run of
-commit 7825c5e gave them again. Since then the shared measuring, tap-strip and via
-procedures moved into layout/primitives.tcl, which leaves the trees' GDS unchanged and
-shrinks the holds' metal2-metal3 via pads, and ota_core.toml simulates the gm bench's
-bias tree from its extraction. The run of commit 5ff3559 gave the same figures, with two
-exceptions at the level of solver noise: bias_coupling at tt and slow_cold is 1.9e-6 and
-3.1e-6 % against 1.6e-6 and 2.9e-6 % (limit 1 %).
+signoff/bias_hold.toml with the 18-tap bias_bank ended in SIGNOFF PASS at commit d23cd6e
+(`signoff run` on two cores, 11 of 11 rows, the planted fault caught), and the channel's
+bias_tree is unchanged: its GDS is the same by a KLayout XOR, and its schematic, LEF and
+extraction are identical. duiband's channel is unchanged.
 
-Every leaf of the channel and of the bank is simulated from its extraction. Set-up,
-tests and the bank's sign-off took 5931 CPU-s in the run of commit 5ff3559 and 5797 in
-that of 217e6c2, against 7889
-and 8717 CPU-s in the two CI runs after the mirrors were drawn (commits fae5efb and
-ef95c56) and 8060 CPU-s before (commit 30f8c59), and duiband's sign-off 1296 and
-1105 CPU-s against 1267 and 1331. The 1296 CPU-s of the last run are 2 % over the run of
-fae5efb and under that of ef95c56, within the spread of about 10 % that the same work
-shows from run to run on this machine. The saving comes from KLU, with which every deck but the
-two noise decks now solves, at the same figures (doc/failures.rst, entry 22). At about
-2.1 CPU-hours, a 2-core machine would need a little over an hour.
-
-`signoff/pending` holds no row of a configuration. It holds the items of the project's
-own that are not built or not met: the modes and the drawn tops (architecture, sections
-11 and 8), the bank's model netlist and its envelope record (section 9.5, later work),
-and the channel model's ripple on the 250 mV tone at sf, 1.62 V, 0 C, which no row judges
-(section 6).
+`signoff/pending` holds the rows of signoff/modes.toml that need wake_ctrl or its flow,
+the three single-channel supply rows that are missed (doc/failures.rst, entry 28), the
+CI time, the drawing of the mode leaves and of the tops, the bank's model netlist and its
+envelope record (section 9.5 of the plan, later work), and the channel model's ripple on
+the 250 mV tone at sf, 1.62 V, 0 C, which no row judges (section 6).
 
 ## 9. Commands
 
-The first command runs the whole channel's tone bursts at tt and prints the envelope
-figures, and the second runs one bank bench at one corner. The third runs the
+The first command builds the leaf netlists and draws every drawn leaf, then runs the
+whole channel's tone bursts at tt and prints the envelope figures; CI runs it first on
+its clean checkout. The second runs one bank bench at one corner on what the first
+built. The third runs the
 measurement tests and the whole sign-off, as CI does. The next two write the GDS and LEF
 of the drawn cells and compile the model. The last seven run outside CI: the crossings take about
 half an hour on four cores for each view, the model records a few minutes, the plots,
