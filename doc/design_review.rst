@@ -673,7 +673,7 @@ bench of the search.
        temperature, while the offsets they cancel do not.
      - A row at a held code over 0 to 70 C.
      - trim_drift_cold and _hot (cmp_drift, tt, 30 samples, codes searched at 27 C for
-       env at -45, 0 and +45 mV from vcm): in the 10 of 30 samples that had run when this was written, the worst move was -1.6 mV at 0 C and +1.5 mV at 70 C; the row's verdict comes with the first CI run that finishes.
+       env at -45, 0 and +45 mV from vcm): -4.5 to +3.2 mV at 0 C and -3.8 to +4.2 mV at 70 C, 3-sigma ends of the worst target's move.
    * - R48
      - medium
      - en_cfg changed at run time and unsynchronised could set en while blanking and the

@@ -583,7 +583,7 @@ run is a CI run.
 | trim_span_high (3 sigma end) | at least 60 mV | 68.9 | 68.2 | 73.0 | cmp_trim |
 | trim_step (3 sigma end) | at most 2 mV | 1.50 | 1.46 | 1.58 | cmp_trim |
 | hysteresis | at least 10 mV | 13.1 | 13.0 | 13.8 | cmp_trim |
-| trim_drift_cold, trim_drift_hot | -10 to 10 mV | -1.6 / +1.5 (10 of 30 samples) | row at tt | row at tt | cmp_drift |
+| trim_drift_cold, trim_drift_hot (3 sigma ends) | -10 to 10 mV | -4.5 to +3.2 / -3.8 to +4.2 | row at tt | row at tt | cmp_drift |
 | tap_switch | at most 1 % | 1.1e-5 | 0.0016 | 5.7e-6 | modes_supply |
 | settle_after_enable_500 / _1k / _2k | 60 / 30 / 15 ms | 10.1 / 5.4 / 4.5 | 11.3 / 6.6 / 4.4 | 7.1 / 4.0 / 3.2 | modes_enable |
 | mode_change_env_off / _on | at most 1.5 mV | 0.006 / 0.019 | 0.039 / 0.169 | 0.58 / -0.41 | modes_change |
