@@ -74,6 +74,22 @@ def crossing(time, signal, threshold, start, stop, rising):
                            f"between {start:g} and {stop:g} s")
 
 
+def transition(time, signal, threshold, start, stop):
+    """Time and direction (+1 rising, -1 falling) of the first crossing of
+    `threshold` inside [start, stop], interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - threshold
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"record does not cover {start:g} to {stop:g} s")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    for index in inside[:-1]:
+        if signal[index] * signal[index + 1] < 0 or (signal[index] != 0 and signal[index + 1] == 0):
+            t0, t1 = time[index], time[index + 1]
+            v0, v1 = signal[index], signal[index + 1]
+            return float(t0 + (t1 - t0) * (-v0) / (v1 - v0)), (1 if v1 > v0 else -1)
+    raise MeasurementError(f"no crossing of {threshold:g} between {start:g} and {stop:g} s")
+
+
 # ---------------------------------------------------------------- benches
 def post_cmp_trim(folder, out):
     """Muted trips of env_cmp at the codes next to each carry and at both
@@ -84,19 +100,23 @@ def post_cmp_trim(folder, out):
     half = 0.5 * float(np.mean(vdd))
     relative = env - vcm
 
-    trips, lags = {}, {}
+    # Each ramp's first crossing is read whichever way out moves, so that a
+    # comparator of the wrong polarity still gives figures, and the polarity
+    # is a figure of its own.
+    trips, lags, directions = {}, {}, []
     for number, code in enumerate(TRIM_CODES):
         start = number * CODE_PERIOD
-        up = crossing(time, output, half, start + RAMP_START, start + RAMP_TOP, rising=True)
-        down = crossing(time, output, half, start + RAMP_TOP, start + RAMP_END, rising=False)
+        up, rising_way = transition(time, output, half, start + RAMP_START, start + RAMP_TOP)
+        down, _ = transition(time, output, half, start + RAMP_TOP, start + RAMP_END)
         rising, falling = np.interp([up, down], time, relative)
         trips[code] = 0.5 * (rising + falling)
         lags[code] = 0.5 * (rising - falling) / TRIM_SLOPE
+        directions.append(rising_way)
 
     # the decision time of the muted ramps corrects the slower hysteresis ramps
     lag = lags[128]
-    up = crossing(time, output, half, HYSTERESIS_START, HYSTERESIS_TOP, rising=True)
-    down = crossing(time, output, half, HYSTERESIS_TOP, HYSTERESIS_END, rising=False)
+    up, _ = transition(time, output, half, HYSTERESIS_START, HYSTERESIS_TOP)
+    down, _ = transition(time, output, half, HYSTERESIS_TOP, HYSTERESIS_END)
     rising = float(np.interp(up, time, relative)) - lag * HYSTERESIS_SLOPE
     falling = float(np.interp(down, time, relative)) + lag * HYSTERESIS_SLOPE
 
@@ -109,6 +129,7 @@ def post_cmp_trim(folder, out):
     out.add("decision_us", 1e6 * lag)
     out.add("threshold_mv", 1e3 * (rising - trips[128]))
     out.add("hysteresis_mv", 1e3 * (rising - falling))
+    out.add("polarity", min(directions))
 
 
 def ramp_trip(path):

@@ -117,10 +117,12 @@ def test_cmp_trim_steps_threshold_and_hysteresis(capsys):
     assert figures["decision_us"] == pytest.approx(75, abs=3)
     assert figures["threshold_mv"] == pytest.approx(34.0, abs=0.2)
     assert figures["hysteresis_mv"] == pytest.approx(13.0, abs=0.3)
+    assert figures["polarity"] == 1
 
 
-def test_cmp_trim_swapped_inputs_fail(capsys):
-    fails(capsys, "cmp_trim", CASES / "cmp_trim_swapped", "already above")
+def test_cmp_trim_swapped_inputs_show_in_polarity(capsys):
+    figures, _ = passes(capsys, "cmp_trim", CASES / "cmp_trim_swapped")
+    assert figures["polarity"] == -1
 
 
 def test_cmp_drift_worst_target_with_sign(capsys):

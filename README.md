@@ -599,7 +599,10 @@ at 3 sigma over its own mismatch at the three corners), its own offset has a sig
 over mismatch reaches down to 9.8 mV at 3 sigma, under the 10 mV that the row holds at the
 nominal. The three single-channel supply rows are missed by 1.3 to 5.3 nA and stand on
 signoff/pending (doc/failures.rst, entry 28). The planted fault of the modes swaps
-env_cmp's two inputs in its generator and schematic; the hysteresis row must catch it.
+env_cmp's two inputs in its generator and schematic. In the run at commit 7eb62f4 it made the
+block bench's post stop without a figure, which signoff does not count as a catch, so the
+bench now reports the comparator's polarity and a row holds it; no finished run has seen
+the fault caught by that row yet.
 The rows that need wake_ctrl (the threshold after its own search, wake, two octaves, the
 disabled channel, the mode change's flag, enable during a tone and in silence, the logic
 bench, the flow and the logic's current) stand on signoff/pending, each by name.
