@@ -696,3 +696,9 @@ bench of the search.
      - tap_switch row (modes_supply, every channel on, switches in against shorted):
        1.1e-5 %, 0.0016 % and 5.7e-6 % at tt, slow_cold and fast_hot; the bank's Q rows over mismatch with the mode leaves in: not yet, the first CI run with the mode leaves had not reached them when this was written.
        The 3 % margin comes with the drawn top.
+   * - R51
+     - medium
+     - env and cmp invalid long after power-up or early en; mode-change rows and
+       rejections stated without their case and window.
+     - Stated in README 2, 3, 7, 7.1; datasheet 2, 4, 5.
+     - Documents only; no bench holds power-up.

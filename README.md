@@ -56,6 +56,10 @@ The top cell `duiband` (`spice/duiband.spice`) has the following ports.
 
 The idle level of env depends on the offsets of OTA_I and of the peak OTA, so a
 classifier must store env at idle as its reference rather than compare env with vcm.
+At power-up bp overshoots vcm while the loop starts and the peak hold keeps that crest,
+so env starts higher than a full 1 kHz tone lifts it and falls back at the leak rate, for
+longer than the release after a burst. env, and an idle level stored from it, are valid
+only once env has settled.
 
 ## 3. Results
 
@@ -78,11 +82,17 @@ The rows of the specification are held as follows.
 | output noise, 300 Hz to 3 kHz | 500 uV rms | 247 uV rms | tt only | noise |
 | OTA offset, divide by 4, 3 sigma | 50 mV | -33.7 to +36.1 mV | 50 samples at tt | offset |
 | envelope rise, 1 kHz burst | 50 mV | 94.6 mV | 72.6 mV (slow_cold) | burst |
-| rejection at 250 Hz | 10 dB | 16.8 dB | 12.9 dB (slow_cold) | burst |
-| rejection at 4 kHz | 10 dB | 22.8 dB | 19.2 dB (fast_hot) | burst |
+| rejection at 250 Hz, last period of the tone | 10 dB | 16.8 dB | 12.9 dB (slow_cold) | burst |
+| rejection at 4 kHz, last period of the tone | 10 dB | 22.8 dB | 19.2 dB (fast_hot) | burst |
 | ring-down after overload | 10 ms | 3.57 ms | 3.79 ms (slow_cold) | ringdown |
-| bias start-up | 2 ms | 0.148 ms | 0.177 ms (slow_cold) | startup |
+| bias start-up, tap currents within 5 % | 2 ms | 0.148 ms | 0.177 ms (slow_cold) | startup |
 | model f0 against transistors | 5 % | 0.81 % | 0.83 % (fast_hot) | model |
+
+A rejection compares the crest of env over its idle level in the last period of each
+tone. At the start of a tone bp rings at f0, so over the whole 4 kHz tone env's crest is
+higher and the rejection lower than these rows give. The bias start-up row is the time
+until every tap current stays within 5 % of its final value, not the channel's start-up
+(section 2).
 
 The project adds the following rows of its own. The mismatch rows run at all three
 corners, with fixed seeds.
@@ -448,7 +458,9 @@ peak holds) is drawn and simulated from its Magic extraction, with the routes be
 leaves as estimates in spice/. A mismatch row gives the 3-sigma ends of 30 samples (50 for the offset of the
 ÷8 OTA) at each corner. The tone benches drive a 100 mV-peak tone through 10 kOhm; each
 off-centre deck also runs the judged channel's own 20 ms centre tone, and a rejection
-is the ratio of the two envelope rises.
+is the ratio of the two envelope rises, each the crest of env over its idle level in the
+last period of the tone. At the start of a tone bp rings at f0, so over a whole
+off-centre tone env's crest is higher and the rejection lower than these rows give.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -534,7 +546,7 @@ bit 0 of a trim code first.
 
 | port | direction | level | note |
 |---|---|---|---|
-| en_500, en_1k, en_2k | input | 0 or vdd | 1 turns the channel on, with a soft start of up to 4.3 ms |
+| en_500, en_1k, en_2k | input | 0 or vdd | 1 turns the channel on, with a soft start of up to 4.3 ms. Hold en low for 40 ms after the supply is up (the off time from which the settling rows start) before raising it. With en high through power-up, or raised 2 ms after the supply is up, there is no soft start and the comparators go high with no input |
 | mute_500, mute_1k, mute_2k | input | 0 or vdd | 1 cuts OTA_IN's tap and turns the comparator's threshold and hysteresis off, for the trim search |
 | thr0, thr1 | input | 0 or vdd | threshold code, shared and static; code 10 is the default |
 | trim_500_0 to _7, trim_1k_0 to _7, trim_2k_0 to _7 | input | 0 or vdd | trim code of each comparator, a higher code raises the trip |
@@ -586,12 +598,16 @@ run is a CI run.
 | trim_drift_cold, trim_drift_hot (3 sigma ends) | -10 to 10 mV | -4.5 to +3.2 / -3.8 to +4.2 | row at tt | row at tt | cmp_drift |
 | tap_switch | at most 1 % | 1.1e-5 | 0.0016 | 5.7e-6 | modes_supply |
 | settle_after_enable_500 / _1k / _2k | 60 / 30 / 15 ms | 10.1 / 5.4 / 4.5 | 11.3 / 6.6 / 4.4 | 7.1 / 4.0 / 3.2 | modes_enable |
-| mode_change_env_off / _on | at most 1.5 mV | 0.006 / 0.019 | 0.039 / 0.169 | 0.58 / -0.41 | modes_change |
+| mode_change_env_off / _on: env_2k - vcm, ch500 changed during its 500 Hz tone | at most 1.5 mV | 0.006 / 0.019 | 0.039 / 0.169 | 0.58 / -0.41 | modes_change |
 | mode_change_vcm_off / _on | at most 2 mV | 0.57 / 0.52 | 0.73 / 0.73 | 0.29 / 0.81 | modes_change |
 | supply_all_on | at most 1.2 uA | 1.133 | row at tt | row at tt | modes_supply |
 | supply_500_alone / _1k / _2k | 345 / 375 / 435 nA | 350.3 / 376.4 / 436.3, missed | row at tt | row at tt | modes_supply |
 | supply_all_off | at most 20 nA | 17.5 | row at tt | row at tt | modes_supply |
 | comparator_current | at most 15 nA | 14.4 | row at tt | row at tt | modes_supply |
+
+The mode-change rows hold env_2k - vcm while ch500 is turned off and on at crests of its
+own 500 Hz tone, ch1k off. In silence, a change of ch1k moves a listening channel's
+env - vcm by more than these figures.
 
 The comparator's default threshold is 33.6 mV over its muted trip at tt (27.8 to 40.3 mV
 at 3 sigma over its own mismatch at the three corners), its own offset has a sigma of
