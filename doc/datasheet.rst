@@ -73,6 +73,8 @@ At power-up bp overshoots vcm while the loop starts and the peak hold keeps that
 so env starts higher than a full 1 kHz tone lifts it and falls back at the leak rate, for
 longer than the release after a burst. env, and an idle level stored from it, are valid
 only once env has settled.
+No bench holds this power-up; the start-up row of section 4 times the tap currents
+alone.
 
 env also carries about 1.4 % of bp, which reaches it through the input capacitance of
 the peak OTA, so env flattens while bp rises and steepens while bp falls. Between the
@@ -129,27 +131,23 @@ section 3 gives the change that drawing them made. The minimum and maximum are t
 slow_cold and fast_hot, and the offset rows give the 3-sigma ends of 50 fixed-seed
 mismatch samples.
 
-================================  =================  ==============  =================  ======  ===========  ========
-parameter                         min                typ (tt)        max                unit    limit        bench
-================================  =================  ==============  =================  ======  ===========  ========
-centre frequency f0               823.2 (slow_cold)  972.2           1136.3 (fast_hot)  Hz      750 to 1250  ac
-quality factor Q                  2.048 (slow_cold)  2.063           2.076 (fast_hot)           1.6 to 2.4   ac
-Gm deviation over +-150 mV        0.45 (fast_hot)    0.91            1.36 (slow_cold)   %       10 at most   gm
-HD3, 1 kHz, 100 mV peak           -87.2 (tt)         -87.2           -71.9 (fast_hot)   dBc     -34 at most  hd3
-supply current with iref          tt only            0.360           tt only            uA      1.0 at most  supply
-output noise, 300 Hz to 3 kHz     tt only            247.2           tt only            uV rms  500 at most  noise
-OTA offset, ota_div4, 3 sigma     -34.7 (slow_cold)  -33.7 to +36.1  +36.6 (slow_cold)  mV      +-50         offset
-OTA offset, ota_div2, 3 sigma     -32.2 (slow_cold)  -31.2 to +29.2  +29.7 (fast_hot)   mV      +-50         offset
-envelope rise, 1 kHz burst        72.6 (slow_cold)   94.6            94.6 (tt)          mV      50 at least  burst
-rejection at 250 Hz, last period  12.9 (slow_cold)   16.8            17.5 (fast_hot)    dB      10 at least  burst
-rejection at 4 kHz, last period   19.2 (fast_hot)    22.8            24.0 (slow_cold)   dB      10 at least  burst
-ring-down after overload          2.99 (fast_hot)    3.57            3.79 (slow_cold)   ms      10 at most   ringdown
-bias start-up, taps within 5 %    0.115 (fast_hot)   0.148           0.177 (slow_cold)  ms      2 at most    startup
-================================  =================  ==============  =================  ======  ===========  ========
-
-A rejection compares the crest of env over its idle level in the last period of each
-tone (section 5). The bias start-up row is the time until every tap current stays within
-5 % of its final value, not the channel's start-up (section 2).
+=============================  =================  ==============  =================  ======  ===========  ========
+parameter                      min                typ (tt)        max                unit    limit        bench
+=============================  =================  ==============  =================  ======  ===========  ========
+centre frequency f0            823.2 (slow_cold)  972.2           1136.3 (fast_hot)  Hz      750 to 1250  ac
+quality factor Q               2.048 (slow_cold)  2.063           2.076 (fast_hot)           1.6 to 2.4   ac
+Gm deviation over +-150 mV     0.45 (fast_hot)    0.91            1.36 (slow_cold)   %       10 at most   gm
+HD3, 1 kHz, 100 mV peak        -87.2 (tt)         -87.2           -71.9 (fast_hot)   dBc     -34 at most  hd3
+supply current with iref       tt only            0.360           tt only            uA      1.0 at most  supply
+output noise, 300 Hz to 3 kHz  tt only            247.2           tt only            uV rms  500 at most  noise
+OTA offset, ota_div4, 3 sigma  -34.7 (slow_cold)  -33.7 to +36.1  +36.6 (slow_cold)  mV      +-50         offset
+OTA offset, ota_div2, 3 sigma  -32.2 (slow_cold)  -31.2 to +29.2  +29.7 (fast_hot)   mV      +-50         offset
+envelope rise, 1 kHz burst     72.6 (slow_cold)   94.6            94.6 (tt)          mV      50 at least  burst
+rejection 250 Hz, last period  12.9 (slow_cold)   16.8            17.5 (fast_hot)    dB      10 at least  burst
+rejection 4 kHz, last period   19.2 (fast_hot)    22.8            24.0 (slow_cold)   dB      10 at least  burst
+ring-down after overload       2.99 (fast_hot)    3.57            3.79 (slow_cold)   ms      10 at most   ringdown
+tap currents' start-up to 5 %  0.115 (fast_hot)   0.148           0.177 (slow_cold)  ms      2 at most    startup
+=============================  =================  ==============  =================  ======  ===========  ========
 
 HD3 under about -60 dBc is not resolved by the kit's pfet_01v8 model, so the HD3 figures
 say only that the channel is far inside its limit. The diffusers rest at V_DS = 0, where

@@ -700,5 +700,5 @@ bench of the search.
      - medium
      - env and cmp invalid long after power-up or early en; mode-change rows and
        rejections stated without their case and window.
-     - Stated in README 2, 3, 7, 7.1; datasheet 2, 4, 5.
-     - Documents only; no bench holds power-up.
+     - README 2, 3, 7, 7.1; datasheet 2, 4, 5.
+     - modes_change, burst, bank_tone (last period); no bench holds power-up.

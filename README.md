@@ -60,6 +60,8 @@ At power-up bp overshoots vcm while the loop starts and the peak hold keeps that
 so env starts higher than a full 1 kHz tone lifts it and falls back at the leak rate, for
 longer than the release after a burst. env, and an idle level stored from it, are valid
 only once env has settled.
+No bench holds this power-up; the bias start-up row of section 3 times the tap
+currents alone.
 
 ## 3. Results
 
@@ -88,11 +90,8 @@ The rows of the specification are held as follows.
 | bias start-up, tap currents within 5 % | 2 ms | 0.148 ms | 0.177 ms (slow_cold) | startup |
 | model f0 against transistors | 5 % | 0.81 % | 0.83 % (fast_hot) | model |
 
-A rejection compares the crest of env over its idle level in the last period of each
-tone. At the start of a tone bp rings at f0, so over the whole 4 kHz tone env's crest is
-higher and the rejection lower than these rows give. The bias start-up row is the time
-until every tap current stays within 5 % of its final value, not the channel's start-up
-(section 2).
+At the start of a tone bp rings at f0, so over the whole 4 kHz tone env's crest is higher
+and the rejection lower than these rows give.
 
 The project adds the following rows of its own. The mismatch rows run at all three
 corners, with fixed seeds.
@@ -459,8 +458,7 @@ leaves as estimates in spice/. A mismatch row gives the 3-sigma ends of 30 sampl
 ÷8 OTA) at each corner. The tone benches drive a 100 mV-peak tone through 10 kOhm; each
 off-centre deck also runs the judged channel's own 20 ms centre tone, and a rejection
 is the ratio of the two envelope rises, each the crest of env over its idle level in the
-last period of the tone. At the start of a tone bp rings at f0, so over a whole
-off-centre tone env's crest is higher and the rejection lower than these rows give.
+last period of the tone (section 3).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -546,7 +544,7 @@ bit 0 of a trim code first.
 
 | port | direction | level | note |
 |---|---|---|---|
-| en_500, en_1k, en_2k | input | 0 or vdd | 1 turns the channel on, with a soft start of up to 4.3 ms. Hold en low for 40 ms after the supply is up (the off time from which the settling rows start) before raising it. With en high through power-up, or raised 2 ms after the supply is up, there is no soft start and the comparators go high with no input |
+| en_500, en_1k, en_2k | input | 0 or vdd | 1 turns the channel on, with a soft start of up to 4.3 ms. Hold en low for 40 ms after the supply is up (the off time from which the settling rows start) before raising it. With en high through power-up, or raised 2 ms after the supply is up, there is no soft start and the comparators go high with no input; no bench holds this sequence |
 | mute_500, mute_1k, mute_2k | input | 0 or vdd | 1 cuts OTA_IN's tap and turns the comparator's threshold and hysteresis off, for the trim search |
 | thr0, thr1 | input | 0 or vdd | threshold code, shared and static; code 10 is the default |
 | trim_500_0 to _7, trim_1k_0 to _7, trim_2k_0 to _7 | input | 0 or vdd | trim code of each comparator, a higher code raises the trip |
@@ -605,9 +603,8 @@ run is a CI run.
 | supply_all_off | at most 20 nA | 17.5 | row at tt | row at tt | modes_supply |
 | comparator_current | at most 15 nA | 14.4 | row at tt | row at tt | modes_supply |
 
-The mode-change rows hold env_2k - vcm while ch500 is turned off and on at crests of its
-own 500 Hz tone, ch1k off. In silence, a change of ch1k moves a listening channel's
-env - vcm by more than these figures.
+In silence, a change of ch1k moves a listening channel's env - vcm by more than the
+mode_change_env figures.
 
 The comparator's default threshold is 33.6 mV over its muted trip at tt (27.8 to 40.3 mV
 at 3 sigma over its own mismatch at the three corners), its own offset has a sigma of
